@@ -1,0 +1,25 @@
+* bench conditions shared by the decks
+
+* y from 0.45 v through its source impedance
+.subckt bench_y Y VSS
+vsource ref VSS dc 0.45
+rsource ref Y 10k
+.ends bench_y
+
+* photodiode junction and shunt; the deck adds the photocurrent
+.subckt bench_photodiode CATHODE ANODE
+cjunction CATHODE ANODE 2p
+rshunt CATHODE ANODE 10meg
+.ends bench_photodiode
+
+* z load, at most 0.3 v across it at 500 ua over resistor corners and temperature
+.subckt bench_load Z REF VSS
+xload REF Z VSS sky130_fd_pr__res_high_po w=1.41 l=1.05
+.ends bench_load
+
+* ibias source and its impedance
+.subckt bench_ibias IBIAS VSS
+isource VSS IBIAS dc 20u
+rsource IBIAS VSS 10meg
+csource IBIAS VSS 1p
+.ends bench_ibias

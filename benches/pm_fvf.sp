@@ -1,0 +1,24 @@
+sawlume fvf loop gain, broken at the ms gate
+.include $ROOT/benches/conditions.spice
+.include $ROOT/benches/loop_sweep.spice
+
+vdd vdd 0 {vdd}
+xibias ibias 0 bench_ibias
+xy y 0 bench_y
+xpd vdd pd bench_photodiode
+iph vdd pd dc 10u
+vxm pd x dc 0
+xload zl vref 0 bench_load
+vref vref 0 dc 1
+vzm zl z dc 0
+cadc out 0 2p
+
+* sawlume wired out here so that g and gs can be parted
+xfvf x y loop_a loop_b d4 vdd 0 ccii_fvf
+xzout loop_a d z vc 0 ccii_zout
+xboost x d vc ibst vdd 0 boost_amp
+xbias ibias loop_a d4 z y ibst ibuf vdd 0 bias_mirrors
+xbuf z out out ibuf vdd 0 buffer
+vinj loop_b loop_a dc 0 ac 0
+iinj 0 loop_a dc 0 ac 0
+.end

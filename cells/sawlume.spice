@@ -1,0 +1,8 @@
+* sawlume -- hand-written; the core with its output buffer
+* FB is the buffer's inverting input, tied to OUT here so that the
+* loop-gain bench can break the feedback wire.
+
+.subckt sawlume VDD VSS IBIAS X Y Z OUT
+xcore VDD VSS IBIAS X Y Z IBUF sawlume_core
+xbuf Z OUT OUT IBUF VDD VSS buffer
+.ends sawlume

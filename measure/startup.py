@@ -1,0 +1,75 @@
+"""Power-up settling. The bench ramps the supply, lights the photodiode
+at the ramp's end and writes time, v(vdd), ix, iz, vx, vz and vout."""
+
+import argparse
+import sys
+
+import numpy as np
+
+from measure.table import MeasureError, emit, need, read
+
+
+def ramp_end(time, supply):
+    final = supply[-1]
+    if final <= 0:
+        raise MeasureError("the supply never rises")
+    reached = np.nonzero(supply >= (1 - 1e-4) * final)[0]
+    return float(time[reached[0]])
+
+
+def settle_time(time, iz, settled_ix, start, tolerance):
+    """Time after start from which |iz/Ix - 1| stays within tolerance, with Ix
+    the settled input current. The instantaneous ix carries the photodiode
+    capacitance's share of every step of the solver, so it is not used."""
+    after = time >= start
+    outside = after & (np.abs(iz / settled_ix - 1.0) > tolerance)
+    if outside[-1]:
+        raise MeasureError("Iz is not within tolerance at the end of the run")
+    if not np.any(outside):
+        return 0.0
+    last = np.nonzero(outside)[0][-1]
+    return float(time[last + 1] - start)
+
+
+def judge(table, tolerance, window, path=""):
+    time = need(table, "time", path)
+    supply = need(table, "v(vdd)", path)
+    ix = need(table, "ix", path)
+    iz = need(table, "iz", path)
+    vx = need(table, "vx", path)
+    vz = need(table, "vz", path)
+    vout = need(table, "vout", path)
+
+    start = ramp_end(time, supply)
+    if time[-1] - start < 2 * window:
+        raise MeasureError(f"{path}: the run ends too soon after the ramp")
+    tail = time >= time[-1] - window
+    settled_ix = float(np.mean(ix[tail]))
+    if settled_ix <= 0:
+        raise MeasureError(f"{path}: no input current at the end of the run")
+    return {
+        "settle_us": 1e6 * settle_time(time, iz, settled_ix, start, tolerance),
+        "out_z_mv": 1e3 * abs(float(np.mean((vout - vz)[tail]))),
+        "vx_peak_v": float(np.max(vx)),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("file")
+    parser.add_argument("--tolerance", type=float, default=0.01)
+    parser.add_argument("--window", type=float, default=1e-6, help="averaging time at the end, s")
+    parser.add_argument("--suffix", default="", help="appended to each figure's name")
+    args = parser.parse_args(argv)
+
+    figures = judge(read(args.file), args.tolerance, args.window, args.file)
+    for name, value in figures.items():
+        stem, unit = name.rsplit("_", 1)
+        emit(f"{stem}{args.suffix}_{unit}", value)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasureError as error:
+        sys.exit(f"startup: {error}")

@@ -1,0 +1,20 @@
+import numpy as np
+
+
+def write_table(path, columns):
+    """Write {name: array} the way ngspice's wrdata does with wr_singlescale
+    and wr_vecnames: a complex array fills two columns under one name."""
+    names, data = [], []
+    for name, values in columns.items():
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            data += [values.real, values.imag]
+        else:
+            names.append(name)
+            data.append(values)
+    with open(path, "w") as handle:
+        handle.write(" " + " ".join(f"{name:<16}" for name in names) + "\n")
+        for row in zip(*data):
+            handle.write(" " + " ".join(f"{value: .8e}" for value in row) + "\n")
+    return path
