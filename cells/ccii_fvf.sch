@@ -11,6 +11,7 @@ C {devices/iopin.sym} -300 -80 0 0 {name=p4 lab=GS}
 C {devices/iopin.sym} -300 -40 0 0 {name=p5 lab=D4}
 C {devices/iopin.sym} -300 0 0 0 {name=p6 lab=VSS}
 C {devices/iopin.sym} -300 40 0 0 {name=p7 lab=VDD}
+C {devices/iopin.sym} -300 80 0 0 {name=p8 lab=IBIAS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -100 0 0 {name=MN4 L=1.25 W=60 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 -130 0 1 {name=l1 lab=D4}
 C {devices/lab_pin.sym} 80 -100 0 0 {name=l2 lab=D4}
@@ -42,44 +43,101 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 700 200 0 0 {name=CB model=cap_mim_m3_1 W=30 L
 C {devices/lab_pin.sym} 700 170 0 1 {name=l18 lab=D4}
 C {devices/lab_pin.sym} 700 230 0 1 {name=l19 lab=VSS}
 T {1.8 pf: holds d4 against cgs of m1} 740 150 0 0 0.2 0.2 {}
-T {slew boost: kick falls when x rises past about 0.65 v and mbo charges g} 1000 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=MBN L=0.5 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -130 0 1 {name=l20 lab=KICK}
-C {devices/lab_pin.sym} 980 -100 0 0 {name=l21 lab=X}
-C {devices/lab_pin.sym} 1020 -70 0 1 {name=l22 lab=VSS}
-C {devices/lab_pin.sym} 1020 -100 0 1 {name=l23 lab=VSS}
-T {trips near 0.65 v, 0.3 ua at x = 0.45 v, ff} 1060 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1000 -300 0 0 {name=MBP L=2 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1020 -330 0 1 {name=l24 lab=VDD}
-C {devices/lab_pin.sym} 980 -300 0 0 {name=l25 lab=X}
-C {devices/lab_pin.sym} 1020 -270 0 1 {name=l26 lab=KICK}
-C {devices/lab_pin.sym} 1020 -300 0 1 {name=l27 lab=VDD}
-T {weak pull-up, holds kick within 30 mv of vdd} 1060 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 -300 0 0 {name=MBO L=0.5 W=10 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1320 -330 0 1 {name=l28 lab=VDD}
-C {devices/lab_pin.sym} 1280 -300 0 0 {name=l29 lab=KICK}
-C {devices/lab_pin.sym} 1320 -270 0 1 {name=l30 lab=G}
-C {devices/lab_pin.sym} 1320 -300 0 1 {name=l31 lab=VDD}
-T {about 0.4 ma into g when kick is low} 1360 -350 0 0 0.2 0.2 {}
+T {slew boost: a comparator trips when x rises about 50 mv above y and mbo charges g} 1000 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -600 0 0 {name=MBD L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -630 0 1 {name=lMBDs lab=VDD}
+C {devices/lab_pin.sym} 980 -600 0 0 {name=lMBDg lab=BOOST_PBIAS}
+C {devices/lab_pin.sym} 1020 -570 0 1 {name=lMBDd lab=BOOST_PBIAS}
+C {devices/lab_pin.sym} 1020 -600 0 1 {name=lMBDb lab=VDD}
+T {4 ua bias diode} 1060 -650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -600 0 0 {name=MBT L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -630 0 1 {name=lMBTs lab=VDD}
+C {devices/lab_pin.sym} 1280 -600 0 0 {name=lMBTg lab=BOOST_PBIAS}
+C {devices/lab_pin.sym} 1320 -570 0 1 {name=lMBTd lab=BOOST_TAIL}
+C {devices/lab_pin.sym} 1320 -600 0 1 {name=lMBTb lab=VDD}
+T {8 ua tail} 1360 -650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -600 0 0 {name=MBU L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -630 0 1 {name=lMBUs lab=VDD}
+C {devices/lab_pin.sym} 1580 -600 0 0 {name=lMBUg lab=BOOST_PBIAS}
+C {devices/lab_pin.sym} 1620 -570 0 1 {name=lMBUd lab=KICK}
+C {devices/lab_pin.sym} 1620 -600 0 1 {name=lMBUb lab=VDD}
+T {2 ua pull-up on kick} 1660 -650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -600 0 0 {name=MBO L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -630 0 1 {name=lMBOs lab=VDD}
+C {devices/lab_pin.sym} 1880 -600 0 0 {name=lMBOg lab=KICK}
+C {devices/lab_pin.sym} 1920 -570 0 1 {name=lMBOd lab=G}
+C {devices/lab_pin.sym} 1920 -600 0 1 {name=lMBOb lab=VDD}
+T {w 2, wider overdrives g on turn-on} 1960 -650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -350 0 0 {name=MBX L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -380 0 1 {name=lMBXs lab=BOOST_TAIL}
+C {devices/lab_pin.sym} 980 -350 0 0 {name=lMBXg lab=X}
+C {devices/lab_pin.sym} 1020 -320 0 1 {name=lMBXd lab=MIRROR}
+C {devices/lab_pin.sym} 1020 -350 0 1 {name=lMBXb lab=BOOST_TAIL}
+T {4 times mby: trips about 50 mv above y} 1060 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -350 0 0 {name=MBY L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -380 0 1 {name=lMBYs lab=BOOST_TAIL}
+C {devices/lab_pin.sym} 1280 -350 0 0 {name=lMBYg lab=Y}
+C {devices/lab_pin.sym} 1320 -320 0 1 {name=lMBYd lab=TRIP}
+C {devices/lab_pin.sym} 1320 -350 0 1 {name=lMBYb lab=BOOST_TAIL}
+T {1.6 ua at x = y} 1360 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=MBM L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -130 0 1 {name=lMBMd lab=MIRROR}
+C {devices/lab_pin.sym} 980 -100 0 0 {name=lMBMg lab=MIRROR}
+C {devices/lab_pin.sym} 1020 -70 0 1 {name=lMBMs lab=VSS}
+C {devices/lab_pin.sym} 1020 -100 0 1 {name=lMBMb lab=VSS}
+T {mirror diode} 1060 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=MBL L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -130 0 1 {name=lMBLd lab=TRIP}
+C {devices/lab_pin.sym} 1280 -100 0 0 {name=lMBLg lab=MIRROR}
+C {devices/lab_pin.sym} 1320 -70 0 1 {name=lMBLs lab=VSS}
+C {devices/lab_pin.sym} 1320 -100 0 1 {name=lMBLb lab=VSS}
+T {sinks the mbx current from trip} 1360 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=MBK L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -130 0 1 {name=lMBKd lab=KICK}
+C {devices/lab_pin.sym} 1580 -100 0 0 {name=lMBKg lab=TRIP}
+C {devices/lab_pin.sym} 1620 -70 0 1 {name=lMBKs lab=VSS}
+C {devices/lab_pin.sym} 1620 -100 0 1 {name=lMBKb lab=VSS}
+T {pulls kick low past the trip} 1660 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -100 0 0 {name=MBS L=4 W=3.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -130 0 1 {name=lMBSd lab=BOOST_PBIAS}
+C {devices/lab_pin.sym} 1880 -100 0 0 {name=lMBSg lab=IBIAS}
+C {devices/lab_pin.sym} 1920 -70 0 1 {name=lMBSs lab=VSS}
+C {devices/lab_pin.sym} 1920 -100 0 1 {name=lMBSb lab=VSS}
+T {4 ua, a fifth of mnr in bias_mirrors} 1960 -150 0 0 0.2 0.2 {}
 T {wire load per net: 2 fF + 1 fF a terminal, + 10 fF on a port} 0 400 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 480 0 0 {name=Cw_D4 value=16f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 0 450 0 0 {name=pw_D4_p lab=D4}
-C {devices/lab_pin.sym} 0 510 0 0 {name=pw_D4_m lab=VSS}
-C {devices/capa.sym} 100 480 0 0 {name=Cw_G value=15f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 100 450 0 0 {name=pw_G_p lab=G}
-C {devices/lab_pin.sym} 100 510 0 0 {name=pw_G_m lab=VSS}
-C {devices/capa.sym} 200 480 0 0 {name=Cw_GS value=13f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 200 450 0 0 {name=pw_GS_p lab=GS}
-C {devices/lab_pin.sym} 200 510 0 0 {name=pw_GS_m lab=VSS}
-C {devices/capa.sym} 300 480 0 0 {name=Cw_KICK value=5f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 300 450 0 0 {name=pw_KICK_p lab=KICK}
-C {devices/lab_pin.sym} 300 510 0 0 {name=pw_KICK_m lab=VSS}
-C {devices/capa.sym} 400 480 0 0 {name=Cw_RC value=4f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 400 450 0 0 {name=pw_RC_p lab=RC}
-C {devices/lab_pin.sym} 400 510 0 0 {name=pw_RC_m lab=VSS}
-C {devices/capa.sym} 500 480 0 0 {name=Cw_X value=16f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 500 450 0 0 {name=pw_X_p lab=X}
-C {devices/lab_pin.sym} 500 510 0 0 {name=pw_X_m lab=VSS}
-C {devices/capa.sym} 600 480 0 0 {name=Cw_Y value=13f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 600 450 0 0 {name=pw_Y_p lab=Y}
-C {devices/lab_pin.sym} 600 510 0 0 {name=pw_Y_m lab=VSS}
+C {devices/capa.sym} 0 480 0 0 {name=Cw_BOOST_PBIAS value=7f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 0 450 0 0 {name=pw_BOOST_PBIAS_p lab=BOOST_PBIAS}
+C {devices/lab_pin.sym} 0 510 0 0 {name=pw_BOOST_PBIAS_m lab=VSS}
+C {devices/capa.sym} 100 480 0 0 {name=Cw_BOOST_TAIL value=5f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 100 450 0 0 {name=pw_BOOST_TAIL_p lab=BOOST_TAIL}
+C {devices/lab_pin.sym} 100 510 0 0 {name=pw_BOOST_TAIL_m lab=VSS}
+C {devices/capa.sym} 200 480 0 0 {name=Cw_D4 value=16f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 200 450 0 0 {name=pw_D4_p lab=D4}
+C {devices/lab_pin.sym} 200 510 0 0 {name=pw_D4_m lab=VSS}
+C {devices/capa.sym} 300 480 0 0 {name=Cw_G value=15f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 300 450 0 0 {name=pw_G_p lab=G}
+C {devices/lab_pin.sym} 300 510 0 0 {name=pw_G_m lab=VSS}
+C {devices/capa.sym} 400 480 0 0 {name=Cw_GS value=13f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 400 450 0 0 {name=pw_GS_p lab=GS}
+C {devices/lab_pin.sym} 400 510 0 0 {name=pw_GS_m lab=VSS}
+C {devices/capa.sym} 500 480 0 0 {name=Cw_IBIAS value=13f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 500 450 0 0 {name=pw_IBIAS_p lab=IBIAS}
+C {devices/lab_pin.sym} 500 510 0 0 {name=pw_IBIAS_m lab=VSS}
+C {devices/capa.sym} 600 480 0 0 {name=Cw_KICK value=5f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 600 450 0 0 {name=pw_KICK_p lab=KICK}
+C {devices/lab_pin.sym} 600 510 0 0 {name=pw_KICK_m lab=VSS}
+C {devices/capa.sym} 700 480 0 0 {name=Cw_MIRROR value=6f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 700 450 0 0 {name=pw_MIRROR_p lab=MIRROR}
+C {devices/lab_pin.sym} 700 510 0 0 {name=pw_MIRROR_m lab=VSS}
+C {devices/capa.sym} 800 480 0 0 {name=Cw_RC value=4f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 800 450 0 0 {name=pw_RC_p lab=RC}
+C {devices/lab_pin.sym} 800 510 0 0 {name=pw_RC_m lab=VSS}
+C {devices/capa.sym} 900 480 0 0 {name=Cw_TRIP value=5f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 900 450 0 0 {name=pw_TRIP_p lab=TRIP}
+C {devices/lab_pin.sym} 900 510 0 0 {name=pw_TRIP_m lab=VSS}
+C {devices/capa.sym} 1000 480 0 0 {name=Cw_X value=15f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 1000 450 0 0 {name=pw_X_p lab=X}
+C {devices/lab_pin.sym} 1000 510 0 0 {name=pw_X_m lab=VSS}
+C {devices/capa.sym} 1100 480 0 0 {name=Cw_Y value=14f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 1100 450 0 0 {name=pw_Y_p lab=Y}
+C {devices/lab_pin.sym} 1100 510 0 0 {name=pw_Y_m lab=VSS}

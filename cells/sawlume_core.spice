@@ -3,7 +3,7 @@
 * that the loop-gain bench can break the FVF loop at that wire.
 
 .subckt sawlume_core VDD VSS IBIAS X Y Z IBUF
-xfvf X Y G G D4 VDD VSS ccii_fvf
+xfvf X Y G G D4 IBIAS VDD VSS ccii_fvf
 xzout G D Z VC VSS ccii_zout
 xboost X D VC IBST VDD VSS boost_amp
 xbias IBIAS G D4 Z Y IBST IBUF VDD VSS bias_mirrors

@@ -17,15 +17,50 @@ X driven to 4.4 V by a direct 10 to 500 uA step
    laser turn-on step with a 100 ns edge MS lags the photocurrent by about
    100 ns and the excess charge lands on X. The function bench showed V(X) at
    4.4 V at tt (ngspice has no junction breakdown). A slew boost was added to
-   ccii_fvf: an inverter on X (MBN, MBP) drives a pfet_01v8 source (MBO) into
-   G once X passes about 0.65 V. Peak V(X) fell to 0.71, 0.78 and 0.67 V at
-   tt, ss and ff, and the transfer error did not move, because MBO leaks
-   below 1 pA with X at 0.45 V. ccii_fvf gained a VDD port for it.
+   ccii_fvf, a PMOS (MBO) that charges G from the supply while X is too high.
 
-X with photocurrent before the bias
-   With IBIAS 5 us late, the photocurrent had no path out of X and the
-   startup bench showed V(X) at 21.8 V. The slew boost turns MS on from the
-   supply alone, and the same run now peaks at 1.0 V.
+Slew boost tripping on the supply instead of on Y
+   The first boost was an inverter on X (nfet_01v8 down, weak pfet_01v8 up).
+   Its trip is set by an NMOS threshold against VSS and a pull-up that
+   follows VDD, so over the corners and crossings it moved from 20 to 224 mV
+   above Y. At sf, 1.62 V, 85 C it sat 20 mV above X, and with Y raised to
+   0.50 V it fired in steady state and the transfer error at 10 uA reached
+   129%. The inverter was replaced by a comparator of X against Y: an
+   8 uA tail from an IBIAS mirror (ccii_fvf gained an IBIAS port), an lvt
+   PMOS pair with the X side four times wider, an NMOS mirror, and an NMOS
+   that pulls KICK low against a 2 uA pull-up. Its trip, taken as 100 nA out
+   of MBO, is 100 to 134 mV above Y at tt, ss and ff. MBO was also cut from
+   W = 10 to W = 2 um, because the wide device pushed Iz to 924 uA during the
+   edge at fs, 1.98 V, -40 C. Narrower or current-limited versions let X rise
+   further at sf and ff, 1.62 V, 85 C. Peak V(X) on the direct step is now 0.72, 0.69
+   and 0.74 V at tt, ss and ff.
+
+ccii_zout and boost_amp
+-----------------------
+
+Fold sinks in triode
+   In the first cut the boost_amp folding sinks had 0.17 V of Vds against
+   0.18 V of Vdsat, because the cascode bias VCN was only 0.87 V. A longer
+   bias diode (MBC, L = 6) raises VCN to 1.14 V.
+
+pfet_01v8 bias diode in boost_amp
+   A pfet_01v8 diode needed 1.27 V of Vsg at tt and left its NMOS sink about
+   0.3 V at ss. The boost_amp current sources are pfet_01v8_lvt.
+
+Narrow lvt current sources
+   At W/L = 4/2 the lvt sources had 0.27 V of Vdsat, which thinned the tail
+   and output margins at ss. W/L = 24/4 (per 5 uA) fixed it.
+
+Systematic boost_amp offset
+   The MP1 to MP2 Vsd difference (NG at 0.72 V, OUT at 1.1 V) gave -2 mV of
+   offset, which moves V(D) against V(X). L = 4 sources cut it to -0.6 to
+   -0.9 mV.
+
+Random boost_amp offset against the folding pole
+   The random offset was 5.4 mV sigma. A W/L = 40/2 input pair pulled the
+   folding pole to 50 to 75 MHz (47 to 55 degrees), and W/L = 4/4 folding
+   sinks lowered the mirror pole until the unity-gain frequency was under a
+   quarter of it at ff. W/L = 2/2 sinks give 4.0 mV and 74 degrees.
 
 bias_mirrors
 ------------
@@ -69,6 +104,11 @@ Longer input pair
 
 Benches
 -------
+
+Late-bias peak read during the supply ramp
+   The peak of V(X) in the run with IBIAS 5 us late was taken over the whole
+   run, so it came from the dark supply ramp rather than from the lit
+   photodiode. It is now taken from the ramp's end.
 
 Startup read against the instantaneous Ix
    The current through the X ammeter carries the photodiode capacitance's

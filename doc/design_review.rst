@@ -1,11 +1,15 @@
 Design review
 =============
 
-Each finding below was worked through with numbers against the plan before
-any circuit was designed, and the plan was corrected for it. The last column
-names the bench or run that shows the fix holds. Benches named here run in
-``signoff run signoff/sawlume.toml`` at the tt, ss and ff corners unless the
-row says otherwise.
+Findings DR-1 to DR-10 were worked through with numbers against the plan
+before any circuit was designed, and the plan was corrected for each. DR-11
+and DR-12 came from a second reading of the plan and were each shown by a
+simulation of the first cut. DR-13 to DR-15 came from a review of the slew
+boost added for DR-11, made with the specification and the changed plan only,
+and each was shown by ngspice runs at the corners and crossings. The last
+column names the bench or run that shows the fix holds. Benches named here
+run in ``signoff run signoff/sawlume.toml`` at the tt, ss and ff corners
+unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -96,3 +100,53 @@ row says otherwise.
      - The offset is V(X) - V(Y) at the pins, and the Y input current is
        reported apart.
      - ``offset`` (``vos_mv``, ``y_input_na``)
+   * - DR-11
+     - A laser turn-on step straight from 10 to 500 uA with a 100 ns edge.
+       Only Ibf (20 uA) charges the compensation network at G, so MS lags
+       the photocurrent and the excess charge lands on X. The function bench
+       of the first cut read a peak V(X) of 4.4 V at tt.
+     - serious
+     - A slew boost in ccii_fvf charges G from the supply while X is more
+       than about 0.1 V above Y. The function bench now ends with direct
+       10 to 500 and 500 to 10 uA steps.
+     - ``func`` (``vx_peak_v``, project row ``x_excursion``, at most 0.9 V)
+   * - DR-12
+     - The startup row watches only Iz, and the buffer loads Z with a gate
+       alone, so a buffer latched at a rail after power-up passes startup
+       and every other row. Run with the buffer inputs swapped: startup.settle_us
+       stayed at 0.15 us while OUT sat 995 mV from Z.
+     - serious
+     - The startup bench also prints the settled OUT - Z of both runs, held
+       to the buffer_track limit of 3 mV.
+     - ``startup`` (project rows ``startup_buffer`` and
+       ``startup_buffer_late``), and the planted fault
+       ``buffer_inputs_swapped``, which must fail ``startup_buffer``
+   * - DR-13
+     - The first slew boost was an inverter on X, so its trip followed an
+       NMOS threshold against VSS and a pull-up that follows VDD. At sf,
+       1.62 V, 85 C it tripped 20 mV above X, and with Y at 0.50 V it stayed
+       on in steady state with a 129% transfer error at 10 uA.
+     - serious
+     - The boost compares X with Y through a ratioed lvt PMOS pair on an
+       IBIAS-derived tail. Its trip is 100 to 134 mV above Y at tt, ss and
+       ff, and it leaks under 1 pA into G with X at Y.
+     - ``boost_trip`` (project row, at least 25 mV), ``xfer``
+   * - DR-14
+     - The first boost's W = 10 um PMOS pushed up to 475 uA into G and was
+       released late, so at fs, 1.98 V, -40 C Iz reached 924 uA while the
+       photocurrent was 160 uA, and Z fell to 0.47 V during the edge.
+     - minor
+     - MBO is W = 2 um, and at fs, 1.98 V, -40 C the edge now peaks at
+       506 uA. At ss, 1.98 V, 85 C, a crossing outside the sign-off corners,
+       it still reaches 673 uA with Z at 0.60 V for a moment. W = 1 um removes
+       that but lets X reach 1.05 V at sf, 1.62 V, 85 C, and a boost limited
+       to 100 uA by an lvt mirror let X reach 1.0 to 1.3 V, so W = 2 um was
+       kept and the overshoot stands in the pending list with the crossings.
+     - ``func`` (settled error and ``vx_peak_v``), function bench at seven
+       corners and crossings run outside CI
+   * - DR-15
+     - The peak V(X) of the run with IBIAS 5 us late was taken over the whole
+       run and came from the dark supply ramp, not from the lit photodiode.
+     - minor
+     - The peak is taken from the ramp's end, when the photodiode lights.
+     - ``startup`` (``vx_peak_late_v``), ``tests/test_startup.py``

@@ -1,5 +1,6 @@
 """Power-up settling. The bench ramps the supply, lights the photodiode
-at the ramp's end and writes time, v(vdd), ix, iz, vx, vz and vout."""
+at the ramp's end and writes time, v(vdd), ix, iz, vx, vz and vout. The
+peak of V(X) is taken from the ramp's end, once the photodiode is lit."""
 
 import argparse
 import sys
@@ -50,7 +51,7 @@ def judge(table, tolerance, window, path=""):
     return {
         "settle_us": 1e6 * settle_time(time, iz, settled_ix, start, tolerance),
         "out_z_mv": 1e3 * abs(float(np.mean((vout - vz)[tail]))),
-        "vx_peak_v": float(np.max(vx)),
+        "vx_peak_v": float(np.max(vx[time >= start])),
     }
 
 

@@ -57,3 +57,11 @@ def test_noisy_input_current_does_not_move_the_settling():
     noise = np.random.default_rng(7).normal(0.0, 0.02, len(table["time"]))
     table["ix"] = table["ix"] * (1 + np.where(table["time"] >= RAMP, noise, 0.0))
     assert startup.judge(table, 0.01, 1e-6)["settle_us"] == pytest.approx(TAU * np.log(10) * 1e6, abs=0.35)
+
+
+def test_x_peak_counts_only_after_the_ramp():
+    table = power_up()
+    table["vx"] = table["vx"].copy()
+    table["vx"][np.searchsorted(table["time"], 5e-6)] = 1.5
+    table["vx"][np.searchsorted(table["time"], 12e-6)] = 0.7
+    assert startup.judge(table, 0.01, 1e-6)["vx_peak_v"] == pytest.approx(0.7)
