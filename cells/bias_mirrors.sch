@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} 1300 -330 0 1 {name=l85 lab=VB1}
 C {devices/lab_pin.sym} 1300 -270 0 1 {name=l86 lab=VBC}
 C {devices/lab_pin.sym} 1280 -300 0 0 {name=l87 lab=VSS}
 T {5 ua x 70 kohm: source vds 0.3 v} 1340 -350 0 0 0.2 0.2 {}
-T {wire load per net: 2 fF + 1 fF a terminal, + 10 fF on a port} 0 1050 0 0 0.2 0.2 {}
+T {wire loads written by cells/wire_loads.py: 2 fF + 1 fF a terminal, + 10 fF on a port} 0 1050 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 1130 0 0 {name=Cw_D4 value=13f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 0 1100 0 0 {name=pw_D4_p lab=D4}
 C {devices/lab_pin.sym} 0 1160 0 0 {name=pw_D4_m lab=VSS}

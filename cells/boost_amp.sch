@@ -98,7 +98,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 100 700 0 0 {name=CC W=6 L=6 MF=1 model=cap_mi
 C {devices/lab_pin.sym} 100 670 0 0 {name=l57 lab=OUT}
 C {devices/lab_pin.sym} 100 730 0 0 {name=l58 lab=VSS}
 T {ugf 28 to 39 mhz, under a quarter of the fold pole} 40 745 0 0 0.2 0.2 {}
-T {wire load per net: 2 fF + 1 fF a terminal, + 10 fF on a port} 0 915 0 0 0.2 0.2 {}
+T {wire loads written by cells/wire_loads.py: 2 fF + 1 fF a terminal, + 10 fF on a port} 0 915 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 995 0 0 {name=Cw_F1 value=5f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 0 965 0 0 {name=pw_F1_p lab=F1}
 C {devices/lab_pin.sym} 0 1025 0 0 {name=pw_F1_m lab=VSS}

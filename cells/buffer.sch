@@ -67,7 +67,7 @@ C {devices/iopin.sym} -200 -220 0 0 {name=p3 lab=OUT}
 C {devices/iopin.sym} -200 -180 0 0 {name=p4 lab=IB}
 C {devices/iopin.sym} -200 -140 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -200 -100 0 0 {name=p6 lab=VSS}
-T {wire load per net: 2 fF + 1 fF a terminal, + 10 fF on a port} 0 300 0 0 0.2 0.2 {}
+T {wire loads written by cells/wire_loads.py: 2 fF + 1 fF a terminal, + 10 fF on a port} 0 300 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 380 0 0 {name=Cw_FB value=13f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 0 350 0 0 {name=pw_FB_p lab=FB}
 C {devices/lab_pin.sym} 0 410 0 0 {name=pw_FB_m lab=VSS}

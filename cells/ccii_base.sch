@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 980 800 0 0 {name=l49 lab=VBP}
 C {devices/lab_pin.sym} 1020 830 0 1 {name=l50 lab=Z}
 C {devices/lab_pin.sym} 1020 800 0 1 {name=l51 lab=VDD}
 T {ibz, 20 ua subtracted at z} 1060 750 0 0 0.2 0.2 {}
-T {wire load per net: 2 fF + 1 fF a terminal, + 10 fF on a port} 0 1000 0 0 0.2 0.2 {}
+T {wire loads written by cells/wire_loads.py: 2 fF + 1 fF a terminal, + 10 fF on a port} 0 1000 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 1080 0 0 {name=Cw_D4 value=7f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 0 1050 0 0 {name=pw_D4_p lab=D4}
 C {devices/lab_pin.sym} 0 1110 0 0 {name=pw_D4_m lab=VSS}

@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 1880 -100 0 0 {name=lMBSg lab=IBIAS}
 C {devices/lab_pin.sym} 1920 -70 0 1 {name=lMBSs lab=VSS}
 C {devices/lab_pin.sym} 1920 -100 0 1 {name=lMBSb lab=VSS}
 T {4 ua, a fifth of mnr in bias_mirrors} 1960 -150 0 0 0.2 0.2 {}
-T {wire load per net: 2 fF + 1 fF a terminal, + 10 fF on a port} 0 400 0 0 0.2 0.2 {}
+T {wire loads written by cells/wire_loads.py: 2 fF + 1 fF a terminal, + 10 fF on a port} 0 400 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 480 0 0 {name=Cw_BOOST_PBIAS value=7f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 0 450 0 0 {name=pw_BOOST_PBIAS_p lab=BOOST_PBIAS}
 C {devices/lab_pin.sym} 0 510 0 0 {name=pw_BOOST_PBIAS_m lab=VSS}

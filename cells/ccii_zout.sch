@@ -21,7 +21,7 @@ C {devices/lab_pin.sym} 340 100 0 0 {name=l6 lab=VC}
 C {devices/lab_pin.sym} 380 130 0 0 {name=l7 lab=D}
 C {devices/lab_pin.sym} 380 100 0 0 {name=l8 lab=VSS}
 T {vov 0.09 v at 520 ua, ff 85 c} 300 145 0 0 0.2 0.2 {}
-T {wire load per net: 2 fF + 1 fF a terminal, + 10 fF on a port} 0 315 0 0 0.2 0.2 {}
+T {wire loads written by cells/wire_loads.py: 2 fF + 1 fF a terminal, + 10 fF on a port} 0 315 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 395 0 0 {name=Cw_D value=14f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 0 365 0 0 {name=pw_D_p lab=D}
 C {devices/lab_pin.sym} 0 425 0 0 {name=pw_D_m lab=VSS}

@@ -81,7 +81,7 @@ def lowest(lines):
 
 def group(values, below):
     origin_y = below + GAP_Y
-    lines = [f"T {{wire load per net: {LOCAL_FF:g} fF + {TERMINAL_FF:g} fF a terminal, "
+    lines = [f"T {{wire loads written by cells/wire_loads.py: {LOCAL_FF:g} fF + {TERMINAL_FF:g} fF a terminal, "
              f"+ {PORT_FF:g} fF on a port}} {ORIGIN_X} {origin_y - 80} 0 0 0.2 0.2 {{}}"]
     for index, (net, farads) in enumerate(values.items()):
         x = ORIGIN_X + STEP_X * index

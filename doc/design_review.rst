@@ -36,8 +36,8 @@ unless the row says otherwise.
      - The nfet_01v8_lvt pair runs in weak inversion (W/L 64) over a tail
        with Vdsat below 0.1 V, and the load and second stage are
        pfet_01v8_lvt.
-     - ``pm_buf`` and ``buffer_track`` with Z from 0.74 to 1.0 V,
-       ``headroom``
+     - ``pm_buf`` and ``buffer_track`` at six currents, which move Z across
+       its window, ``headroom`` (buffer tail and pair rows)
    * - DR-3
      - At res high and -40 C a 600 Ohm load drops 0.33 V at 500 uA, so Z
        leaves the 0.7 to 1.0 V window.
@@ -65,8 +65,8 @@ unless the row says otherwise.
      - At ff, 1.98 V, 85 C, Ix = 10 uA an MS sized for Vov 0.25 V at
        520 uA puts G 0.5 to 0.58 V, below what M1 needs to stay saturated.
      - serious
-     - MS and MZ are nfet_01v8 W/L = 40/2 (G is 0.61 V at 30 uA, ff and
-       1.02 V at 520 uA).
+     - MS and MZ are nfet_01v8 W/L = 40/2, and M1 is W/L = 60/1.25 so that
+       its Vdsat stays near 0.085 V at ff.
      - ``headroom`` (G floor row), ``pm_fvf`` at 10 uA
    * - DR-7
      - At 10 uA the boost_amp folding pole (400 to 700 MHz) near the D pole
