@@ -82,8 +82,8 @@ unless the row says otherwise.
      - serious
      - Rz is the AC output impedance at Z = 0.7, 0.85 and 1.0 V, and DC
        benches run with reltol 1e-5 and abstol 1e-13.
-     - ``tests/test_rz_bandwidth.py`` (the Rz arithmetic on known
-       resistances), ``xfer`` (``tolerance_pct``, the shift between
+     - ``tests/test_decks.py`` (the Rz drive and AC run on 4.7 MOhm and
+       100 kOhm in ngspice), ``xfer`` (``tolerance_pct``, the shift between
        reltol 1e-5 and 1e-6)
    * - DR-9
      - With photocurrent and no bias, nothing sinks X, which charges toward

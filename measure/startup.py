@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from measure.table import MeasureError, emit, need, read
+from measure.table import MeasureError, columns, emit, read
 
 
 def ramp_end(time, supply):
@@ -33,13 +33,7 @@ def settle_time(time, iz, settled_ix, start, tolerance):
 
 
 def judge(table, tolerance, window, path=""):
-    time = need(table, "time", path)
-    supply = need(table, "v(vdd)", path)
-    ix = need(table, "ix", path)
-    iz = need(table, "iz", path)
-    vx = need(table, "vx", path)
-    vz = need(table, "vz", path)
-    vout = need(table, "vout", path)
+    time, supply, ix, iz, vx, vz, vout = columns(table, ["time", "v(vdd)", "ix", "iz", "vx", "vz", "vout"], path)
 
     start = ramp_end(time, supply)
     if time[-1] - start < 2 * window:

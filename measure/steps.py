@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from measure.table import MeasureError, emit, need, read
+from measure.table import MeasureError, columns, emit, read
 
 
 def plateaus(time, level, least_length):
@@ -33,13 +33,7 @@ def window_mean(time, values, start, end):
 
 
 def judge(table, window, least_length, path=""):
-    time = need(table, "time", path)
-    level = need(table, "iph", path)
-    ix = need(table, "ix", path)
-    iz = need(table, "iz", path)
-    vx = need(table, "v(x)", path)
-    vz = need(table, "v(z)", path)
-    vout = need(table, "v(out)", path)
+    time, level, ix, iz, vx, vz, vout = columns(table, ["time", "iph", "ix", "iz", "v(x)", "v(z)", "v(out)"], path)
 
     steps = plateaus(time, level, least_length)
     if not steps:

@@ -50,6 +50,11 @@ def need(vectors, name, path=""):
     return vectors[name]
 
 
+def columns(vectors, names, path=""):
+    """The named vectors, in order; any one missing fails."""
+    return [need(vectors, name, path) for name in names]
+
+
 def emit(name, value, unit_scale=1.0):
     """Print one figure as the sign-off expects it: name = number."""
     value = float(value) * unit_scale

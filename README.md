@@ -120,6 +120,9 @@ cell; they are not part of sign-off.
 | `headroom` | saturation margins of the headroom table at Ix of 0, 10 and 500 uA and Z of 0.7 and 1.0 V |
 | `boost_trip` | X swept against Y on ccii_fvf with its bias, the X - Y at which the slew boost sources 100 nA into G |
 
+`tests/test_decks.py` runs the Rz drive on known resistors and the double-injection sweep of
+the loop-gain benches on a two-pole loop whose phase margin is known, both in ngspice.
+
 The planted fault `tests/faults/buffer_inputs_swapped.patch` wires the buffer with its inputs
 swapped; `signoff run` applies it to a copy and requires the start-up buffer row to fail.
 
