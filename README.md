@@ -65,15 +65,16 @@ comes from an extracted layout, and no model is built yet. Errors are untrimmed.
 | Least headroom margin (mV) | >= 0 | 65 | 96 | 2 |
 
 The Vx - Vy offset also has a systematic part of -2.4 mV (the mean of the mismatch run, from
-the different Vds of M1 and MN4), and the Y pin input current has a mean of -66 nA and a sigma
-of 241 nA over the same samples. The Z output resistance is set by the PMOS cascode that supplies Ibz; the
-super-cascode side alone reads 1.35 to 1.56 GOhm over the corners in the block bench
-`benches/blocks/zout.sp`, where Ibz is an ideal source. The baseline is the plain class-A FVF CCII with the
-same FVF devices, a simple-mirror Z output and simple PMOS sources (`cells/ccii_base`), run on
-the same bench and bias; its Rz is 0.14 MOhm at tt.
+the different Vds of M1 and MN4), and the Y pin input current has a mean of -66 nA and a
+sigma of 241 nA over the same samples. The Z output resistance is set by the PMOS cascode that
+supplies Ibz. The super-cascode side alone reads 1.35 to 1.56 GOhm over the corners in the
+block bench `benches/blocks/zout.sp`, where Ibz is an ideal source. The baseline is the plain
+class-A FVF CCII with the same FVF devices, a simple-mirror Z output and simple PMOS sources
+(`cells/ccii_base`), run on the same bench and bias. Its Rz is 0.14 MOhm at tt.
 
-The last five rows and the start-up rows on the buffer are the project's own, beside the
-specification's. With IBIAS 5 us late, V(X) peaks at 0.56, 0.60 and 0.53 V (tt, ss, ff)
+The last four rows are the project's own, beside the specification's. Two more hold OUT
+within 3 mV of Z at the end of both power-up runs (0.003 to 0.017 mV), so that a buffer
+latched at a rail fails. With IBIAS 5 us late, V(X) peaks at 0.56, 0.60 and 0.53 V (tt, ss, ff)
 after the photodiode lights, and Iz settles 6.3 us after the ramp's end. Rows and parts that are not met or not built yet are listed in
 `signoff/pending`, which CI prints.
 
