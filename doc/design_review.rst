@@ -125,7 +125,8 @@ unless the row says otherwise.
      - The first slew boost was an inverter on X, so its trip followed an
        NMOS threshold against VSS and a pull-up that follows VDD. At sf,
        1.62 V, 85 C it tripped 20 mV above X, and with Y at 0.50 V it stayed
-       on in steady state with a 129% transfer error at 10 uA.
+       on in steady state with a 129% transfer error at 10 uA (a trip deck
+       and one operating point of the whole circuit, run outside CI).
      - serious
      - The boost compares X with Y through a ratioed lvt PMOS pair on an
        IBIAS-derived tail. Its trip is 100 to 134 mV above Y at tt, ss and
@@ -134,7 +135,8 @@ unless the row says otherwise.
    * - DR-14
      - The first boost's W = 10 um PMOS pushed up to 475 uA into G and was
        released late, so at fs, 1.98 V, -40 C Iz reached 924 uA while the
-       photocurrent was 160 uA, and Z fell to 0.47 V during the edge.
+       photocurrent was 160 uA, and Z fell to 0.47 V during the edge (the
+       function bench at that crossing, run outside CI).
      - minor
      - MBO is W = 2 um, and at fs, 1.98 V, -40 C the edge now peaks at
        506 uA. At ss, 1.98 V, 85 C, a crossing outside the sign-off corners,
