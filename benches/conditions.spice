@@ -1,8 +1,11 @@
 * bench conditions shared by the decks
 
+* y bias and ibias, the middle of the operating window
+.param y_bias=0.45 i_bias=20u
+
 * y from 0.45 v through its source impedance
 .subckt bench_y Y VSS
-vsource ref VSS dc 0.45
+vsource ref VSS dc {y_bias}
 rsource ref Y 10k
 .ends bench_y
 
@@ -14,12 +17,12 @@ rshunt CATHODE ANODE 10meg
 
 * z load, at most 0.3 v across it at 500 ua over resistor corners and temperature
 .subckt bench_load Z REF VSS
-xload REF Z VSS sky130_fd_pr__res_high_po w=1.41 l=1.05
+xload REF Z VSS sky130_fd_pr__res_high_po w=1.41 l=1.0
 .ends bench_load
 
 * ibias source and its impedance
 .subckt bench_ibias IBIAS VSS
-isource VSS IBIAS dc 20u
+isource VSS IBIAS dc {i_bias}
 rsource IBIAS VSS 10meg
 csource IBIAS VSS 1p
 .ends bench_ibias

@@ -15,6 +15,6 @@ foreach ix 10e-6 20e-6 50e-6 100e-6 200e-6 500e-6
   let ti = (1 + i(vinj)) / (-i(vinj))
   let tv = {$voltage_run}.tv
   let t = (tv * ti - 1) / (tv + ti + 2)
-  wrdata loop_{$ix}.dat t
+  wrdata loop_{$ix}.dat t tv ti
 end
 .endc

@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {l 2 for matching: vsg 0.45 to 0.80 v} 340 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=M3 L=2 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {128 um2 load: offset 0.65 mv sigma with the pair} 340 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -300 0 0 {name=M3 L=4 W=32 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -330 0 0 {name=l1 lab=VDD}
 C {devices/lab_pin.sym} 280 -300 0 0 {name=l2 lab=N1}
 C {devices/lab_pin.sym} 320 -270 0 0 {name=l3 lab=N1}
 C {devices/lab_pin.sym} 320 -300 0 0 {name=l4 lab=VDD}
 T {matches m3} 640 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=M4 L=2 W=16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -300 0 0 {name=M4 L=4 W=32 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -330 0 0 {name=l5 lab=VDD}
 C {devices/lab_pin.sym} 580 -300 0 0 {name=l6 lab=N1}
 C {devices/lab_pin.sym} 620 -270 0 0 {name=l7 lab=N2}
@@ -23,13 +23,13 @@ C {devices/lab_pin.sym} 980 -300 0 0 {name=l10 lab=N2}
 C {devices/lab_pin.sym} 1020 -270 0 0 {name=l11 lab=OUT}
 C {devices/lab_pin.sym} 1020 -300 0 0 {name=l12 lab=VDD}
 T {matches m1} 340 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -100 0 0 {name=M2 L=1 W=64 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -100 0 0 {name=M2 L=2 W=128 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 320 -130 0 0 {name=l13 lab=N1}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l14 lab=FB}
 C {devices/lab_pin.sym} 320 -70 0 0 {name=l15 lab=TAIL}
 C {devices/lab_pin.sym} 320 -100 0 0 {name=l16 lab=VSS}
-T {w/l 64: weak inversion at 5 ua} 640 -120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -100 0 0 {name=M1 L=1 W=64 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {w/l 64 at l 2: weak inversion at 5 ua, 256 um2 for offset} 640 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -100 0 0 {name=M1 L=2 W=128 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 620 -130 0 0 {name=l17 lab=N2}
 C {devices/lab_pin.sym} 580 -100 0 0 {name=l18 lab=IN}
 C {devices/lab_pin.sym} 620 -70 0 0 {name=l19 lab=TAIL}
@@ -52,13 +52,13 @@ C {devices/lab_pin.sym} 1020 70 0 0 {name=l29 lab=OUT}
 C {devices/lab_pin.sym} 980 100 0 0 {name=l30 lab=IB}
 C {devices/lab_pin.sym} 1020 130 0 0 {name=l31 lab=VSS}
 C {devices/lab_pin.sym} 1020 100 0 0 {name=l32 lab=VSS}
-T {about 4.9 k: lhp zero} 830 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 800 -200 0 0 {name=RZ W=0.35 L=4 model=res_high_po spiceprefix=X mult=1}
+T {about 10 k: lhp zero past the load mirror pole} 830 -220 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 800 -200 0 0 {name=RZ W=0.35 L=8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 800 -230 0 0 {name=l33 lab=N2}
 C {devices/lab_pin.sym} 800 -170 0 0 {name=l34 lab=NZ}
 C {devices/lab_pin.sym} 780 -200 0 0 {name=l35 lab=VSS}
-T {1.27 pf: ugf near 13 mhz} 830 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CC W=25 L=25 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+T {2.5 pf: ugf 7 to 13 mhz, 78 deg at ff} 830 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CC W=35 L=35 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l36 lab=NZ}
 C {devices/lab_pin.sym} 800 30 0 0 {name=l37 lab=OUT}
 C {devices/iopin.sym} -200 -300 0 0 {name=p1 lab=IN}

@@ -12,33 +12,33 @@ C {devices/iopin.sym} -300 -40 0 0 {name=p5 lab=D4}
 C {devices/iopin.sym} -300 0 0 0 {name=p6 lab=VSS}
 C {devices/iopin.sym} -300 40 0 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -300 80 0 0 {name=p8 lab=IBIAS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -100 0 0 {name=MN4 L=1.25 W=60 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -100 0 0 {name=MN4 L=1 W=240 nf=24 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 -130 0 1 {name=l1 lab=D4}
 C {devices/lab_pin.sym} 80 -100 0 0 {name=l2 lab=D4}
 C {devices/lab_pin.sym} 120 -70 0 1 {name=l3 lab=Y}
 C {devices/lab_pin.sym} 120 -100 0 1 {name=l4 lab=VSS}
-T {75 um2 for offset, matched to m1} 160 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=M1 L=1.25 W=60 nf=6 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {240 um2 for offset, matched to m1} 160 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=M1 L=1 W=240 nf=24 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -130 0 1 {name=l5 lab=G}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l6 lab=D4}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=l7 lab=X}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=l8 lab=VSS}
-T {w/l 48: vdsat 0.085 v at ff, g - x 0.14 v} 460 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=MS L=2 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+T {w/l 240: vdsat 62 mv at 20 ua, ff 85 c, for the g floor} 460 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=MS L=5 W=80 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -130 0 1 {name=l9 lab=X}
 C {devices/lab_pin.sym} 680 -100 0 0 {name=l10 lab=GS}
 C {devices/lab_pin.sym} 720 -70 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 720 -100 0 1 {name=l12 lab=VSS}
-T {matched to mz in ccii_zout} 760 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 200 0 0 {name=RC W=1.41 L=3.1 model=res_high_po spiceprefix=X mult=1}
+T {matched to mz; w/l 16 holds the g floor, 400 um2 the random error} 760 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 100 200 0 0 {name=RC W=1.41 L=2.2 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 170 0 1 {name=l13 lab=G}
 C {devices/lab_pin.sym} 100 230 0 1 {name=l14 lab=RC}
 C {devices/lab_pin.sym} 80 200 0 0 {name=l15 lab=VSS}
-T {1 kohm: lead zero near 27 mhz} 140 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=CC model=cap_mim_m3_1 W=55 L=55 MF=1 spiceprefix=X}
+T {about 0.7 kohm: zero for the 500 ua margin at ss} 140 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=CC model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 170 0 1 {name=l16 lab=RC}
 C {devices/lab_pin.sym} 400 230 0 1 {name=l17 lab=VSS}
-T {6.1 pf: dominant pole, 11 mhz bw at 10 ua} 440 150 0 0 0.2 0.2 {}
+T {7.2 pf beside the ms and mz gates: 67 deg at ff, 7.2 mhz bw} 440 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 200 0 0 {name=CB model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 170 0 1 {name=l18 lab=D4}
 C {devices/lab_pin.sym} 700 230 0 1 {name=l19 lab=VSS}
@@ -62,18 +62,18 @@ C {devices/lab_pin.sym} 1580 -600 0 0 {name=lMBUg lab=BOOST_PBIAS}
 C {devices/lab_pin.sym} 1620 -570 0 1 {name=lMBUd lab=KICK}
 C {devices/lab_pin.sym} 1620 -600 0 1 {name=lMBUb lab=VDD}
 T {2 ua pull-up on kick} 1660 -650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -600 0 0 {name=MBO L=0.5 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -600 0 0 {name=MBO L=0.5 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -630 0 1 {name=lMBOs lab=VDD}
 C {devices/lab_pin.sym} 1880 -600 0 0 {name=lMBOg lab=KICK}
 C {devices/lab_pin.sym} 1920 -570 0 1 {name=lMBOd lab=G}
 C {devices/lab_pin.sym} 1920 -600 0 1 {name=lMBOb lab=VDD}
-T {w 2, wider overdrives g on turn-on} 1960 -650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -350 0 0 {name=MBX L=1 W=8 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {w 8 slews g with the ms and mz gates on a 70 ns edge} 1960 -650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -350 0 0 {name=MBX L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -380 0 1 {name=lMBXs lab=BOOST_TAIL}
 C {devices/lab_pin.sym} 980 -350 0 0 {name=lMBXg lab=X}
 C {devices/lab_pin.sym} 1020 -320 0 1 {name=lMBXd lab=MIRROR}
 C {devices/lab_pin.sym} 1020 -350 0 1 {name=lMBXb lab=BOOST_TAIL}
-T {4 times mby: trips about 50 mv above y} 1060 -400 0 0 0.2 0.2 {}
+T {2 times mby: trips 57 to 67 mv above y} 1060 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -350 0 0 {name=MBY L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -380 0 1 {name=lMBYs lab=BOOST_TAIL}
 C {devices/lab_pin.sym} 1280 -350 0 0 {name=lMBYg lab=Y}
@@ -95,7 +95,7 @@ T {sinks the mbx current from trip} 1360 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=MBK L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -130 0 1 {name=lMBKd lab=KICK}
 C {devices/lab_pin.sym} 1580 -100 0 0 {name=lMBKg lab=TRIP}
-C {devices/lab_pin.sym} 1620 -70 0 1 {name=lMBKs lab=VSS}
+C {devices/lab_pin.sym} 1620 -70 0 1 {name=lMBKs lab=KICK_TAIL}
 C {devices/lab_pin.sym} 1620 -100 0 1 {name=lMBKb lab=VSS}
 T {pulls kick low past the trip} 1660 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -100 0 0 {name=MBS L=4 W=3.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -104,6 +104,18 @@ C {devices/lab_pin.sym} 1880 -100 0 0 {name=lMBSg lab=IBIAS}
 C {devices/lab_pin.sym} 1920 -70 0 1 {name=lMBSs lab=VSS}
 C {devices/lab_pin.sym} 1920 -100 0 1 {name=lMBSb lab=VSS}
 T {4 ua, a fifth of mnr in bias_mirrors} 1960 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=MBE L=4 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 120 0 1 {name=lMBEd lab=KICK_TAIL}
+C {devices/lab_pin.sym} 1580 150 0 0 {name=lMBEg lab=IBIAS}
+C {devices/lab_pin.sym} 1620 180 0 1 {name=lMBEs lab=VSS}
+C {devices/lab_pin.sym} 1620 150 0 1 {name=lMBEb lab=VSS}
+T {as mbs: without ibias kick cannot be pulled low} 1660 100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 -600 0 0 {name=MBH L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2220 -630 0 1 {name=lMBHs lab=VDD}
+C {devices/lab_pin.sym} 2180 -600 0 0 {name=lMBHg lab=IBIAS}
+C {devices/lab_pin.sym} 2220 -570 0 1 {name=lMBHd lab=KICK}
+C {devices/lab_pin.sym} 2220 -600 0 1 {name=lMBHb lab=VDD}
+T {keeper: holds mbo off while the comparator has no tail current} 2260 -650 0 0 0.2 0.2 {}
 T {wire loads written by cells/wire_loads.py: 2 fF + 1 fF a terminal, + 10 fF on a port} 0 400 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 480 0 0 {name=Cw_BOOST_PBIAS value=7f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 0 450 0 0 {name=pw_BOOST_PBIAS_p lab=BOOST_PBIAS}
@@ -120,24 +132,27 @@ C {devices/lab_pin.sym} 300 510 0 0 {name=pw_G_m lab=VSS}
 C {devices/capa.sym} 400 480 0 0 {name=Cw_GS value=13f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 400 450 0 0 {name=pw_GS_p lab=GS}
 C {devices/lab_pin.sym} 400 510 0 0 {name=pw_GS_m lab=VSS}
-C {devices/capa.sym} 500 480 0 0 {name=Cw_IBIAS value=13f m=1 lvs_ignore=open}
+C {devices/capa.sym} 500 480 0 0 {name=Cw_IBIAS value=15f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 500 450 0 0 {name=pw_IBIAS_p lab=IBIAS}
 C {devices/lab_pin.sym} 500 510 0 0 {name=pw_IBIAS_m lab=VSS}
-C {devices/capa.sym} 600 480 0 0 {name=Cw_KICK value=5f m=1 lvs_ignore=open}
+C {devices/capa.sym} 600 480 0 0 {name=Cw_KICK value=6f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 600 450 0 0 {name=pw_KICK_p lab=KICK}
 C {devices/lab_pin.sym} 600 510 0 0 {name=pw_KICK_m lab=VSS}
-C {devices/capa.sym} 700 480 0 0 {name=Cw_MIRROR value=6f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 700 450 0 0 {name=pw_MIRROR_p lab=MIRROR}
-C {devices/lab_pin.sym} 700 510 0 0 {name=pw_MIRROR_m lab=VSS}
-C {devices/capa.sym} 800 480 0 0 {name=Cw_RC value=4f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 800 450 0 0 {name=pw_RC_p lab=RC}
-C {devices/lab_pin.sym} 800 510 0 0 {name=pw_RC_m lab=VSS}
-C {devices/capa.sym} 900 480 0 0 {name=Cw_TRIP value=5f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 900 450 0 0 {name=pw_TRIP_p lab=TRIP}
-C {devices/lab_pin.sym} 900 510 0 0 {name=pw_TRIP_m lab=VSS}
-C {devices/capa.sym} 1000 480 0 0 {name=Cw_X value=15f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 1000 450 0 0 {name=pw_X_p lab=X}
-C {devices/lab_pin.sym} 1000 510 0 0 {name=pw_X_m lab=VSS}
-C {devices/capa.sym} 1100 480 0 0 {name=Cw_Y value=14f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 1100 450 0 0 {name=pw_Y_p lab=Y}
-C {devices/lab_pin.sym} 1100 510 0 0 {name=pw_Y_m lab=VSS}
+C {devices/capa.sym} 700 480 0 0 {name=Cw_KICK_TAIL value=4f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 700 450 0 0 {name=pw_KICK_TAIL_p lab=KICK_TAIL}
+C {devices/lab_pin.sym} 700 510 0 0 {name=pw_KICK_TAIL_m lab=VSS}
+C {devices/capa.sym} 800 480 0 0 {name=Cw_MIRROR value=6f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 800 450 0 0 {name=pw_MIRROR_p lab=MIRROR}
+C {devices/lab_pin.sym} 800 510 0 0 {name=pw_MIRROR_m lab=VSS}
+C {devices/capa.sym} 900 480 0 0 {name=Cw_RC value=4f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 900 450 0 0 {name=pw_RC_p lab=RC}
+C {devices/lab_pin.sym} 900 510 0 0 {name=pw_RC_m lab=VSS}
+C {devices/capa.sym} 1000 480 0 0 {name=Cw_TRIP value=5f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 1000 450 0 0 {name=pw_TRIP_p lab=TRIP}
+C {devices/lab_pin.sym} 1000 510 0 0 {name=pw_TRIP_m lab=VSS}
+C {devices/capa.sym} 1100 480 0 0 {name=Cw_X value=15f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 1100 450 0 0 {name=pw_X_p lab=X}
+C {devices/lab_pin.sym} 1100 510 0 0 {name=pw_X_m lab=VSS}
+C {devices/capa.sym} 1200 480 0 0 {name=Cw_Y value=14f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 1200 450 0 0 {name=pw_Y_p lab=Y}
+C {devices/lab_pin.sym} 1200 510 0 0 {name=pw_Y_m lab=VSS}

@@ -9,7 +9,7 @@ C {devices/iopin.sym} -200 -170 0 0 {name=p2 lab=D}
 C {devices/iopin.sym} -200 -140 0 0 {name=p3 lab=Z}
 C {devices/iopin.sym} -200 -110 0 0 {name=p4 lab=VC}
 C {devices/iopin.sym} -200 -80 0 0 {name=p5 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=MZ L=2 W=40 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 100 0 0 {name=MZ L=5 W=80 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 120 70 0 0 {name=l1 lab=D}
 C {devices/lab_pin.sym} 80 100 0 0 {name=l2 lab=G}
 C {devices/lab_pin.sym} 120 130 0 0 {name=l3 lab=VSS}

@@ -1,5 +1,6 @@
 """Current-gain bandwidth: the first frequency where |Iz/Iph| falls 3 dB
-below its value at the lowest frequency of the sweep."""
+below its value at the lowest frequency of the sweep, where the gain must
+be within 1 % of one with its sign."""
 
 import argparse
 import sys
@@ -7,6 +8,16 @@ import sys
 import numpy as np
 
 from measure.table import MeasureError, emit, need, read
+
+GAIN_TOLERANCE = 0.01
+
+
+def low_gain(frequency, gain):
+    """The gain at the lowest frequency, which must be one within the tolerance."""
+    value = complex(gain[int(np.argmin(frequency))])
+    if not abs(value - 1.0) <= GAIN_TOLERANCE:
+        raise MeasureError(f"current gain of {value:.4g} at the lowest frequency, not 1")
+    return value
 
 
 def corner(frequency, gain):
@@ -32,8 +43,9 @@ def main(argv=None):
     table = read(args.file)
     frequency = need(table, "frequency", args.file).real
     gain = need(table, args.vector, args.file)
+    dc = low_gain(frequency, gain)
     emit("bw_mhz", corner(frequency, gain), 1e-6)
-    emit("gain_dc", abs(gain[0]))
+    emit("gain_dc", dc.real)
 
 
 if __name__ == "__main__":

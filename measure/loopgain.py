@@ -1,6 +1,7 @@
 """Phase margin and unity-gain frequency of a loop gain taken by double
-injection. Each input file holds the frequency and the complex loop gain T
-of one bias point, written by the bench."""
+injection. Each input file holds the frequency, the complex loop gain T of
+one bias point and the two one-sided gains tv and ti that it is made from,
+written by the bench."""
 
 import argparse
 import sys
@@ -12,11 +13,13 @@ from measure.table import MeasureError, emit, need, read
 
 def crossings(frequency, gain):
     """Every frequency where |T| passes through 1, with the phase margin there."""
+    order = np.argsort(frequency)
+    frequency, gain = frequency[order], gain[order]
     magnitude = np.abs(gain)
     phase = np.degrees(np.unwrap(np.angle(gain)))
     if magnitude[0] <= 1.0:
         raise MeasureError("loop gain is below 1 at the lowest frequency")
-    if abs(phase[0]) > 100.0:
+    if not gain[0].real > 0.0:
         raise MeasureError(f"loop gain starts at {phase[0]:.0f} deg, so the feedback is positive or the injection is reversed")
     found = []
     for index in range(len(frequency) - 1):
@@ -30,12 +33,25 @@ def crossings(frequency, gain):
         found.append((float(np.exp(log_f)), float(180.0 + crossing_phase)))
     if not found:
         raise MeasureError("loop gain never falls through 1 in the swept range")
+    for ugf, phase_margin in found:
+        if not 0.0 < phase_margin <= 180.0:
+            raise MeasureError(f"phase margin of {phase_margin:.1f} deg at {ugf:.3e} Hz is outside 0 to 180 deg")
     return found
 
 
 def margin(frequency, gain):
     """The least phase margin over all unity crossings, and its frequency."""
     return min(crossings(frequency, gain), key=lambda pair: pair[1])
+
+
+def check_injection(frequency, voltage_gain, current_gain):
+    """(1 + tv)/(1 + ti) is the ratio of the driving side's impedance to the
+    load side's at the break. At the top of the sweep both are capacitive, so
+    a ratio with a negative real part means one injection source is reversed."""
+    top = int(np.argmax(frequency))
+    ratio = (1 + voltage_gain[top]) / (1 + current_gain[top])
+    if not ratio.real > 0.0:
+        raise MeasureError(f"impedance ratio at the break reads {ratio:.3g} at {frequency[top]:.3e} Hz, so an injection is reversed")
 
 
 def main(argv=None):
@@ -54,6 +70,7 @@ def main(argv=None):
         gain = need(table, args.vector, path)
         if not np.iscomplexobj(gain):
             raise MeasureError(f"{path}: {args.vector} is not complex")
+        check_injection(frequency, need(table, "tv", path), need(table, "ti", path))
         ugf, phase_margin = margin(frequency, gain)
         if worst is None or phase_margin < worst[1]:
             worst = (ugf, phase_margin)

@@ -1,6 +1,8 @@
 """Power-up settling. The bench ramps the supply, lights the photodiode
 at the ramp's end and writes time, v(vdd), ix, iz, vx, vz and vout. The
-peak of V(X) is taken from the ramp's end, once the photodiode is lit."""
+peak of V(X) is taken from the ramp's end, once the photodiode is lit. The
+window at the end of the run gives the settled figures and their
+peak-to-peak ripple."""
 
 import argparse
 import sys
@@ -32,19 +34,29 @@ def settle_time(time, iz, settled_ix, start, tolerance):
     return float(time[last + 1] - start)
 
 
-def judge(table, tolerance, window, path=""):
+def lit_current(photocurrent, shunt, supply, vx):
+    """Ix once lit: the photocurrent plus the shunt's current from VDD to X."""
+    return photocurrent + (supply - vx) / shunt
+
+
+def judge(table, tolerance, window, path="", photocurrent=10e-6, shunt=10e6):
     time, supply, ix, iz, vx, vz, vout = columns(table, ["time", "v(vdd)", "ix", "iz", "vx", "vz", "vout"], path)
 
     start = ramp_end(time, supply)
     if time[-1] - start < 2 * window:
         raise MeasureError(f"{path}: the run ends too soon after the ramp")
     tail = time >= time[-1] - window
+    if np.count_nonzero(tail) < 3:
+        raise MeasureError(f"{path}: fewer than three samples in the last {window:.3e} s")
     settled_ix = float(np.mean(ix[tail]))
-    if settled_ix <= 0:
-        raise MeasureError(f"{path}: no input current at the end of the run")
+    expected_ix = lit_current(photocurrent, shunt, float(np.mean(supply[tail])), float(np.mean(vx[tail])))
+    if abs(settled_ix / expected_ix - 1.0) > tolerance:
+        raise MeasureError(f"{path}: settled Ix of {settled_ix:.4e} A, {expected_ix:.4e} A lit")
     return {
         "settle_us": 1e6 * settle_time(time, iz, settled_ix, start, tolerance),
         "out_z_mv": 1e3 * abs(float(np.mean((vout - vz)[tail]))),
+        "ripple_pct": 100.0 * float(np.ptp(iz[tail])) / settled_ix,
+        "out_z_ripple_mv": 1e3 * float(np.ptp((vout - vz)[tail])),
         "vx_peak_v": float(np.max(vx[time >= start])),
     }
 
@@ -55,9 +67,11 @@ def main(argv=None):
     parser.add_argument("--tolerance", type=float, default=0.01)
     parser.add_argument("--window", type=float, default=1e-6, help="averaging time at the end, s")
     parser.add_argument("--suffix", default="", help="appended to each figure's name")
+    parser.add_argument("--photocurrent", type=float, default=10e-6, help="lit photocurrent, A")
+    parser.add_argument("--shunt", type=float, default=10e6, help="photodiode shunt, Ohm")
     args = parser.parse_args(argv)
 
-    figures = judge(read(args.file), args.tolerance, args.window, args.file)
+    figures = judge(read(args.file), args.tolerance, args.window, args.file, args.photocurrent, args.shunt)
     for name, value in figures.items():
         stem, unit = name.rsplit("_", 1)
         emit(f"{stem}{args.suffix}_{unit}", value)

@@ -1,7 +1,8 @@
 """Settled transfer error, buffer tracking and the X excursion of the
 function bench. The bench steps the photodiode current through plateaus
 and writes time, iph (the source's own value), ix, iz, v(x), v(z) and
-v(out); each plateau is judged over the last part of its length."""
+v(out); each plateau is judged over the last part of its length, by its
+mean and by its peak-to-peak ripple."""
 
 import argparse
 import sys
@@ -25,11 +26,15 @@ def plateaus(time, level, least_length):
     return found
 
 
-def window_mean(time, values, start, end):
+def samples(time, values, start, end):
     inside = (time >= start) & (time <= end)
     if np.count_nonzero(inside) < 3:
         raise MeasureError(f"fewer than three samples between {start:.3e} and {end:.3e} s")
-    return float(np.mean(values[inside]))
+    return values[inside]
+
+
+def window_mean(time, values, start, end):
+    return float(np.mean(samples(time, values, start, end)))
 
 
 def judge(table, window, least_length, path=""):
@@ -39,7 +44,7 @@ def judge(table, window, least_length, path=""):
     if not steps:
         raise MeasureError(f"{path}: no plateau of {least_length:.3e} s or longer")
 
-    errors, tracking, z_levels = [], [], []
+    errors, tracking, z_levels, ripples, buffer_ripples = [], [], [], [], []
     for start, end, value in steps:
         mean_ix = window_mean(time, ix, end - window, end)
         if abs(mean_ix / value - 1.0) > 0.02:
@@ -49,10 +54,17 @@ def judge(table, window, least_length, path=""):
         tracking.append(abs(window_mean(time, vout - vz, end - window, end)))
         z_levels.append(window_mean(time, vz, end - window, end))
 
+        # the ripple is judged against the settled Ix, because every solver step
+        # moves the photodiode capacitor's share of the instantaneous ix
+        ripples.append(np.ptp(samples(time, iz, end - window, end)) / mean_ix)
+        buffer_ripples.append(np.ptp(samples(time, vout - vz, end - window, end)))
+
     first = steps[0][0]
     return {
         "err_pct": 100.0 * max(errors),
         "buf_mv": 1e3 * max(tracking),
+        "ripple_pct": 100.0 * max(ripples),
+        "buf_ripple_mv": 1e3 * max(buffer_ripples),
         "vx_peak_v": float(np.max(vx[time >= first])),
         "z_min_v": min(z_levels),
         "z_max_v": max(z_levels),
@@ -71,7 +83,7 @@ def main(argv=None):
     figures = judge(read(args.file), args.window, args.least, args.file)
     if figures["steps"] != args.expect:
         raise MeasureError(f"{figures['steps']} plateaus found, {args.expect} expected")
-    for name in ("err_pct", "buf_mv", "vx_peak_v", "z_min_v", "z_max_v"):
+    for name in ("err_pct", "buf_mv", "ripple_pct", "buf_ripple_mv", "vx_peak_v", "z_min_v", "z_max_v"):
         emit(name, figures[name])
 
 

@@ -18,3 +18,16 @@ def write_table(path, columns):
         for row in zip(*data):
             handle.write(" " + " ".join(f"{value: .8e}" for value in row) + "\n")
     return path
+
+
+def printed_figures(capsys):
+    """{name: value} from the lines a reader printed as name = number."""
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def double_injection(loop_gain, ratio):
+    """The one-sided gains tv and ti that a double injection reads on a loop
+    gain T at a break whose driving to load impedance ratio is given."""
+    voltage_gain = loop_gain * (1 + ratio) + ratio
+    current_gain = loop_gain * (1 + 1 / ratio) + 1 / ratio
+    return voltage_gain, current_gain

@@ -1,5 +1,5 @@
 * buffer block bench
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/buffer.spice
 
 .param vdd=1.8

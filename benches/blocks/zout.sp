@@ -1,5 +1,5 @@
 zout block bench: ccii_zout with boost_amp
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../../cells/ccii_zout.spice
 .include ../../cells/boost_amp.spice
 .temp 27
@@ -14,7 +14,7 @@ vddb vddb 0 dc {vdd} pwl(0 0 10u {vdd})
 * a diode-connected replica would run at vds = v(g) and read about 5 % high at 500 ua.
 ibf vdd g dc 20u pwl(0 0 10u 20u)
 iix vdd x dc 10u pwl(0 0 10u 10u)
-xmsr x g 0 0 sky130_fd_pr__nfet_01v8 L=2 W=40 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+xmsr x g 0 0 sky130_fd_pr__nfet_01v8 L=5 W=80 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 xm1r g d4 x 0 sky130_fd_pr__nfet_01v8_lvt L=4 W=20 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1

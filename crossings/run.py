@@ -1,0 +1,123 @@
+"""Runs the benches at every crossing of crossings.toml and writes the table
+doc/crossings.rst from what signoff sim leaves in each run folder."""
+
+import argparse
+import csv
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+CONFIG = Path("crossings/crossings.toml")
+BENCHES = ["xfer", "rz", "bw", "pm_fvf", "pm_boost", "pm_buf", "idd", "func", "startup", "headroom", "boost_trip"]
+OUT = Path("build/crossings")
+
+
+def corners():
+    return [corner for corner in tomllib.loads(CONFIG.read_text())["corner"]]
+
+
+def run(corner, cores):
+    folder = OUT / corner
+    command = ["signoff", "sim", str(CONFIG), *BENCHES, "--corner", corner, "--samples", "0",
+               "-j", str(cores), "--out", str(folder)]
+    result = subprocess.run(command, capture_output=True, text=True)
+    (OUT / f"{corner}.log").write_text(result.stdout + result.stderr)
+    return folder / "spec"
+
+
+def abouts():
+    """{row name: about} of every row the configuration and its limits hold."""
+    found = {}
+    for path in (Path("signoff/sawlume.limits.toml"), Path("signoff/sawlume.toml")):
+        for row in tomllib.loads(path.read_text()).get("spec", []):
+            found[row["name"]] = row.get("about", row["name"])
+    return found
+
+
+def statuses(table):
+    """{row about: status} from signoff's table.md, read as it stands."""
+    found = {}
+    for line in table.read_text().splitlines()[2:]:
+        cells = [cell.strip() for cell in line.strip().strip("|").split(" | ")]
+        if len(cells) >= 8:
+            found[cells[0].replace("\\|", "|")] = cells[-1]
+    return found
+
+
+def collect(spec, about):
+    values = spec / "values.csv"
+    table = spec / "table.md"
+    if not values.exists() or not table.exists():
+        return None
+    status = statuses(table)
+    with values.open() as handle:
+        rows = {row["row"]: row for row in csv.DictReader(handle)}
+    return {name: (row, status.get(about.get(name, name), "status not read")) for name, row in rows.items()}
+
+
+def describe(corner):
+    parts = [corner["process"], f"{corner['vdd']:g} V", f"{corner['temp']:g} C"]
+    if "res" in corner:
+        parts.append(f"passives {corner['res']}")
+    return ", ".join(parts)
+
+
+def write(results, names, command):
+    lines = [
+        "Crossings",
+        "=========",
+        "",
+        "Written by ``crossings/run.py`` from the run below; do not edit. Each",
+        "cell is the figure that ``signoff sim`` printed for the row at that",
+        "crossing, followed by signoff's own status for it, which names the",
+        "netlist (schematic or extracted layout). A row with no figure had no",
+        "result at that crossing, and the run's log in build/crossings names the",
+        "cause. Mismatch rows are left out (``--samples 0``).",
+        "",
+        "Command::",
+        "",
+        f"   {command}",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Row",
+    ]
+    for corner in results:
+        lines.append(f"     - {corner['name']} ({describe(corner)})")
+    for name in names:
+        lines.append(f"   * - {name}")
+        for corner in results:
+            found = corner["found"]
+            if found is None or name not in found:
+                lines.append("     - no result")
+                continue
+            row, status = found[name]
+            lines.append(f"     - {float(row['value']):.4g} {row['unit']}, {status}")
+    Path("doc/crossings.rst").write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("-j", type=int, default=2, help="cores for each signoff sim")
+    args = parser.parse_args(argv)
+
+    OUT.mkdir(parents=True, exist_ok=True)
+    about = abouts()
+    results, names = [], []
+    for corner in corners():
+        found = collect(run(corner["name"], args.j), about)
+        results.append({**corner, "found": found})
+        if found is not None:
+            names += [name for name in found if name not in names]
+    if not names:
+        sys.exit("crossings: no run gave a result")
+    write(results, names, f"make crossings  (python3 crossings/run.py -j {args.j})")
+    failed = [corner["name"] for corner in results if corner["found"] is None]
+    if failed:
+        sys.exit("crossings: no result at " + ", ".join(failed))
+
+
+if __name__ == "__main__":
+    main()
