@@ -9,7 +9,7 @@ CORE_LEAVES := ccii_fvf ccii_zout boost_amp bias_mirrors
 LVS_NETLISTS := $(CORE_LEAVES:%=cells/lvs/%.spice) cells/lvs/sawlume_core.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup wire-loads netlists lvs-netlists layout check-netlists unit tt signoff pending test clean
+.PHONY: all setup wire-loads netlists lvs-netlists layout check-netlists unit tt signoff pending test crossings mismatch-range clean
 
 all: netlists
 
@@ -66,13 +66,20 @@ unit: setup
 tt: setup
 	signoff sim signoff/sawlume.toml func --corner tt
 
-signoff:
+signoff: layout
 	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 test: check-netlists unit pending signoff
+
+# records too long for CI, run once and committed with their results
+crossings: layout
+	$(PYTHON) records/crossings.py -j 4
+
+mismatch-range: layout
+	$(PYTHON) records/mismatch_range.py -j 4
 
 clean:
 	rm -rf build

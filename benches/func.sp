@@ -14,16 +14,15 @@ vzm zl z dc 0
 cadc out 0 2p
 xdut vdd 0 ibias x y z out sawlume
 
-* 10 us plateaus with 100 ns edges, then laser turn-on and turn-off in one step, first with
-* 100 ns edges and then with 70 ns ones, the fastest that keeps x below 0.9 v at every corner
+* 10 us plateaus with 100 ns edges, then laser turn-on and turn-off in one step with
+* 100 ns edges, the fastest that keeps x below 0.9 v at every corner, crossing and window end
 iph vdd pd pwl(0 10u 10u 10u 10.1u 50u 20u 50u 20.1u 200u 30u 200u 30.1u 500u
-+ 40u 500u 40.1u 100u 50u 100u 50.1u 10u 60u 10u 60.1u 500u 70u 500u 70.1u 10u 80u 10u
-+ 80.07u 500u 90u 500u 90.07u 10u 100u 10u)
++ 40u 500u 40.1u 100u 50u 100u 50.1u 10u 60u 10u 60.1u 500u 70u 500u 70.1u 10u 80u 10u)
 
 .control
 option reltol=1e-5 abstol=1e-13
 save x z out vxm#branch vzm#branch @iph[current]
-tran 5n 100u 0 20n
+tran 5n 80u 0 20n
 let iph = @iph[current]
 let ix = i(vxm)
 let iz = i(vzm)

@@ -15,11 +15,14 @@ vzm zl z dc 0
 cadc out 0 2p
 xdut vdd 0 ibias x y z out sawlume
 
+* the y source's own level, for the y pin current
+vyref yref 0 dc {y_bias}
+
 .control
 option reltol=1e-5 abstol=1e-13 vntol=1e-9
 op
 let vos_mv = 1e3 * (v(x) - v(y))
-let y_input_na = 1e9 * (0.45 - v(y)) / 10e3
+let y_input_na = 1e9 * (v(yref) - v(y)) / 10e3
 echo "vos_mv = $&vos_mv"
 echo "y_input_na = $&y_input_na"
 .endc

@@ -7,7 +7,7 @@ sawlume power-up, with the bias on time and 5 us late
 vdd vdd 0 pwl(0 0 10u {vdd})
 
 * bias on time
-ibias 0 ibias pwl(0 0 10u 20u)
+ibias 0 ibias pwl(0 0 10u {i_bias})
 rbias ibias 0 10meg
 cbias ibias 0 1p
 xy y 0 bench_y
@@ -21,7 +21,7 @@ cadc out 0 2p
 xdut vdd 0 ibias x y z out sawlume
 
 * bias 5 us late
-ibias_late 0 ibias_late pwl(0 0 15u 0 15.1u 20u)
+ibias_late 0 ibias_late pwl(0 0 15u 0 15.1u {i_bias})
 rbias_late ibias_late 0 10meg
 cbias_late ibias_late 0 1p
 xy_late y_late 0 bench_y

@@ -62,31 +62,31 @@ C {devices/lab_pin.sym} 1580 -600 0 0 {name=lMBUg lab=BOOST_PBIAS}
 C {devices/lab_pin.sym} 1620 -570 0 1 {name=lMBUd lab=KICK}
 C {devices/lab_pin.sym} 1620 -600 0 1 {name=lMBUb lab=VDD}
 T {2 ua pull-up on kick} 1660 -650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -600 0 0 {name=MBO L=0.5 W=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -600 0 0 {name=MBO L=0.5 W=12 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -630 0 1 {name=lMBOs lab=VDD}
 C {devices/lab_pin.sym} 1880 -600 0 0 {name=lMBOg lab=KICK}
 C {devices/lab_pin.sym} 1920 -570 0 1 {name=lMBOd lab=G}
 C {devices/lab_pin.sym} 1920 -600 0 1 {name=lMBOb lab=VDD}
-T {w 8 slews g with the ms and mz gates on a 70 ns edge} 1960 -650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -350 0 0 {name=MBX L=1 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {w 12 slews g with the ms and mz gates on a 100 ns edge at 1.62 v, 85 c} 1960 -650 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -350 0 0 {name=MBX L=1 W=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -380 0 1 {name=lMBXs lab=BOOST_TAIL}
 C {devices/lab_pin.sym} 980 -350 0 0 {name=lMBXg lab=X}
 C {devices/lab_pin.sym} 1020 -320 0 1 {name=lMBXd lab=MIRROR}
 C {devices/lab_pin.sym} 1020 -350 0 1 {name=lMBXb lab=BOOST_TAIL}
-T {2 times mby: trips 57 to 67 mv above y} 1060 -400 0 0 0.2 0.2 {}
+T {1.5 times mby: trips 34 to 77 mv above y over corners and window} 1060 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -350 0 0 {name=MBY L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -380 0 1 {name=lMBYs lab=BOOST_TAIL}
 C {devices/lab_pin.sym} 1280 -350 0 0 {name=lMBYg lab=Y}
 C {devices/lab_pin.sym} 1320 -320 0 1 {name=lMBYd lab=TRIP}
 C {devices/lab_pin.sym} 1320 -350 0 1 {name=lMBYb lab=BOOST_TAIL}
-T {1.6 ua at x = y} 1360 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=MBM L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {trip side of the pair} 1360 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=MBM L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -130 0 1 {name=lMBMd lab=MIRROR}
 C {devices/lab_pin.sym} 980 -100 0 0 {name=lMBMg lab=MIRROR}
 C {devices/lab_pin.sym} 1020 -70 0 1 {name=lMBMs lab=VSS}
 C {devices/lab_pin.sym} 1020 -100 0 1 {name=lMBMb lab=VSS}
-T {mirror diode} 1060 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=MBL L=2 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {w/l 4 so that mbx keeps its vsd when hot} 1060 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=MBL L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -130 0 1 {name=lMBLd lab=TRIP}
 C {devices/lab_pin.sym} 1280 -100 0 0 {name=lMBLg lab=MIRROR}
 C {devices/lab_pin.sym} 1320 -70 0 1 {name=lMBLs lab=VSS}
@@ -104,12 +104,12 @@ C {devices/lab_pin.sym} 1880 -100 0 0 {name=lMBSg lab=IBIAS}
 C {devices/lab_pin.sym} 1920 -70 0 1 {name=lMBSs lab=VSS}
 C {devices/lab_pin.sym} 1920 -100 0 1 {name=lMBSb lab=VSS}
 T {4 ua, a fifth of mnr in bias_mirrors} 1960 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=MBE L=4 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 150 0 0 {name=MBE L=1 W=32 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 120 0 1 {name=lMBEd lab=KICK_TAIL}
 C {devices/lab_pin.sym} 1580 150 0 0 {name=lMBEg lab=IBIAS}
 C {devices/lab_pin.sym} 1620 180 0 1 {name=lMBEs lab=VSS}
 C {devices/lab_pin.sym} 1620 150 0 1 {name=lMBEb lab=VSS}
-T {as mbs: without ibias kick cannot be pulled low} 1660 100 0 0 0.2 0.2 {}
+T {gated by ibias, so that kick cannot fall without it; w/l 32 so that it does not limit the pull-down} 1660 100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2200 -600 0 0 {name=MBH L=20 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2220 -630 0 1 {name=lMBHs lab=VDD}
 C {devices/lab_pin.sym} 2180 -600 0 0 {name=lMBHg lab=IBIAS}

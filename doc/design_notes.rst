@@ -1,9 +1,11 @@
 Design notes
 ============
 
-Each entry is a failure met while designing the first cut, with its cause and
-the fix that was kept. Every figure is from ngspice on the schematic
-netlists (no layout is drawn), in the run that each entry names.
+Each entry is a failure met while designing, with its cause and the fix that
+was kept. Every figure is from ngspice on the schematic netlists unless the
+entry says it is from the extracted layout, in the run that the entry names.
+The first-cut entries of each section come first, then those of the resize
+for the corners and mismatch.
 
 ccii_fvf
 --------
@@ -39,6 +41,97 @@ Slew boost tripping on the supply instead of on Y
    further at sf and ff, 1.62 V, 85 C (the function bench at those crossings,
    run outside CI). Peak V(X) on the direct step is now 0.72, 0.69 and 0.74 V
    at tt, ss and ff (``func`` in ``signoff run``).
+
+G floor at fast and hot
+   On the first cut ``signoff sim records/crossings.toml headroom --corner
+   sf_1v98_85c`` read the G floor (G - X above Vdsat(M1) + 50 mV) at -9.6 mV,
+   and ff at 2.0 mV. The kit's sf corner gives nfet_01v8 a lower Vgs at 20 uA
+   than ff does (0.570 against 0.581 V for 40/2 at 85 C), so sf at 1.98 V and
+   85 C sets the floor. M1 and MN4 went to 240/1 (Vdsat 62 mV at 20 uA there,
+   against 84 mV for 60/1.25). A longer MS at the same W/L has a lower Vgs at
+   20 uA (about 4 mV a step of L), so MS and MZ went to W/L 16 at L = 5
+   (80/5), which keeps the floor and gives the gate area that the random
+   error needs. The floor now reads 9.5 mV at sf_1v98_85c and 20.9 mV at ff,
+   85 C.
+
+MS and MZ in triode at 500 uA
+   At W/L 16 the Vdsat of MS and MZ exceeds V(X) at 500 uA when hot (-109 mV
+   at tt, 85 C, with Y at 0.43 V and IBIAS at 22 uA). The gain-boost loop
+   keeps Vds(MZ) equal to Vds(MS), and the FVF loop gain at 1 kHz stays at
+   48 dB or more there (``headroom_fvf_loop`` in ``signoff run``, at least
+   40 dB), so this is kept by design. The headroom bench judges MS and MZ at
+   0 and 10 uA only.
+
+FVF margin with the wider M1
+   ``signoff sim signoff/sawlume.toml pm_fvf --corner ss`` read 60.1 degrees at
+   500 uA with M1 at 240/1 and MS at 60/3, because M1's gm barely grows with W
+   in weak inversion while the capacitance at X does. A larger D4 bypass (40 by
+   40 um) gave one degree. RC went from 3.1 to 2.2 um of length and CC from 55
+   to 60 um square, which gives 67.0 degrees at ff and 69.8 at ss on the final
+   sizes. A smaller CC that relied on the MS and MZ gates lost margin (55.5
+   degrees at ff with CC at 45 by 45 um), although it raised the bandwidth.
+
+Random error at 10 uA
+   On the first cut ``signoff sim signoff/sawlume.toml mismatch --corner tt
+   --samples 100`` read a sigma of 2.58 % for Iz/Ix - 1 at 10 uA. Its split by
+   source was taken from a study deck run outside the project at tt that moves
+   each device's threshold by 1 mV through ``delvto`` and scales the change in
+   Iz/Ix - 1 by the kit's Pelgrom sigma for that device (the kit's mismatch is
+   a threshold shift only, so the sum of squares is the expected sigma).
+
+   ==================  ==========  =====
+   Source              first cut   final
+   ==================  ==========  =====
+   MS/MZ               2.50 %      1.03 %
+   MPF/MPZ             1.24 %      0.62 %
+   MCF/MCZ             0.01 %      0.02 %
+   boost_amp           0.12 %      0.06 %
+   others              < 0.01 %    < 0.01 %
+   total (expected)    2.79 %      1.21 %
+   ==================  ==========  =====
+
+   MS and MZ went from 80 to 400 um2 each and MPF, MPZ and MPD from 216 to
+   864 um2. The mismatch row now reads 1.38 % on its fixed seeds, two standard
+   errors of a 100-sample sigma above the expected 1.21 %, so the project's
+   stretch row at 1.3 % is missed on that draw while the row at 2.6 % holds.
+   Any added device redraws every sample: the same sizes read 1.10 % before the
+   two slew-boost devices below were added.
+
+Slew boost after the resize
+   The larger G (7.2 pF of MIM beside 800 um2 of MS and MZ gate) let X reach
+   1.07 V on the direct 10 to 500 uA step at tt with the first-cut boost
+   (``signoff sim signoff/sawlume.toml func --corner tt``). Holding MBO off
+   without IBIAS, by a series NMOS MBE gated by IBIAS under MBK and a keeper
+   MBH on KICK, first took it to 1.9 V, because MBE at 3.2/4 limited the pull
+   down on KICK. A keeper with its gate at VSS (0.42/8) sourced about 4 uA at
+   ff and kept the comparator from tripping (``boost_trip`` found no trip at
+   ff). The keeper's gate went to IBIAS at L = 20, MBE to 16/4, MBO to W = 8
+   and MBX to W = 4 (ratio 2 to MBY), which trips at 57 to 67 mV above Y and
+   holds X to 0.81 to 0.84 V on both direct steps at tt, ss and ff.
+
+Fastest photocurrent edge
+   A study deck stepping straight from 10 to 500 uA and back with edges of
+   100, 70, 50, 30 and 10 ns kept X below 0.9 V at tt, ss and ff down to 70 ns
+   (0.81, 0.84 and 0.82 V). At 50 ns ss read 1.01 V. The function bench runs
+   the step at 70 ns after the one at 100 ns. The boost still fires in bursts,
+   so during the 100 ns edge Iz peaks at 655, 705 and 720 uA (tt, ss, ff), and
+   at 70 ns at 766, 683 and 808 uA, against 500 uA of photocurrent.
+
+X with IBIAS late
+   With MBO held off, nothing pulls X down before IBIAS arrives, and the late
+   run of the startup bench shows X at 9.7 to 16 V until IBIAS flows (the
+   bench's photodiode is a current source and the kit's junctions in ngspice
+   do not clamp X), against 0.56 V on the first cut, where MBO pulled G up
+   with its control nodes floating. On silicon the photodiode's own junction
+   clamps X near VDD + 0.6 V. Iz settles 6.9 to 7.1 us after the ramp's end
+   in every mismatch sample (``startup_mismatch_late``).
+
+Operating window
+   The headroom bench at the ends of Y and IBIAS (``signoff sim
+   signoff/sawlume.toml headroom --corner tt,ss,ff --at y_bias=... --at
+   i_bias=...``) set the window to Y of 0.43 to 0.46 V and IBIAS of 18 to
+   22 uA. Outside it the G floor reads -8.7 mV at Y = 0.48 V and the MCF
+   margin -3.9 mV at 24 uA.
 
 ccii_zout and boost_amp
 -----------------------
@@ -93,6 +186,13 @@ Current into the Y pin
    VBP sink follows VBP from 0.32 to 0.91 V. nfet_01v8_lvt cascodes gated by
    IBIAS, over W/L = 4 bottoms, hold it within 94 nA.
 
+Ibf cascode at ss, 1.62 V, 85 C
+   With MS at 80/5, G reaches 1.10 V at 500 uA there, and MCF read -48.5 mV
+   (``signoff sim signoff/sawlume.toml headroom --corner ss --at vdd=1.62
+   --at temp=85``). MCF, MCZ and MCD went to 120/3 and the cascode-bias
+   resistor RCB from 70 to 44 um, which raises VBC by about 80 mV. MCF now
+   reads 67 mV and MPF 70 mV at their worst.
+
 buffer
 ------
 
@@ -115,6 +215,14 @@ Longer input pair
    margin to 46 degrees at ff through the added capacitance at TAIL, N1 and
    N2, and was not kept.
 
+Buffer offset over mismatch
+   ``signoff sim signoff/sawlume.toml buffer_offset --corner tt`` read a sigma
+   of 1.37 mV (4.0 mV at three sigma) on the first-cut buffer. The pair went to
+   128/2 and the load to 32/4, which gave 0.65 mV, but pm_buf fell to 44
+   degrees at ff from the lower pole of the load mirror. CC went from 25 to
+   35 um square and RZ from 4 to 8 um of length, which gives 78.0 degrees at
+   ff.
+
 Benches
 -------
 
@@ -128,3 +236,45 @@ Startup read against the instantaneous Ix
    share of every solver step, about 20% of 10 uA at reltol 1e-4 in the
    ``startup`` run at tt, so the settling time never ended. Iz is now judged against Ix averaged over the
    last microsecond, and the transient benches run at reltol 1e-5.
+
+Z load at passives high and hot
+   ``signoff sim records/crossings.toml func --corner ff_passives_high`` read
+   Z at 0.698 V at 500 uA. The bench load went from 1.05 to 1.0 um of length
+   (about 505 Ohm), which gives 0.705 V there.
+
+Dead Z output read as a good Rz
+   With MC's gate tied to VSS the first-cut rz bench printed 158.5 MOhm, the
+   Ibz cascode's own resistance, while the DC current at Z was Ibz alone. The
+   bench now checks the DC copy at its bias point and reads the real part of
+   the admittance with its sign. On that fault the super-cascode side read
+   1.1e-12 + 1.4e-12j S at 1 Hz (``tests/faults/zout_cascode_gate_vss.patch``
+   on a copy, ``signoff sim signoff/sawlume.toml rz --corner ss``), which the
+   reader refused as capacitive, so the copy row was not measured at all. The
+   sweep now starts at 1 mHz, where the copy row fails on a figure (119.8 % at
+   ss).
+
+Reversed injection read as a good loop
+   A reversed injection source turns ti into -(ti + 2), and T reads
+   (11T + 2)/9 on the known two-pole loop (``tests/cases/loop_reversed.sp``):
+   a clean loop with a positive real part at low frequency and a margin of
+   76.6 degrees against the true 67.3. A sign test on T cannot see it. The
+   sweep also writes tv and ti, and the reader requires (1 + tv)/(1 + ti), the
+   ratio of the two impedances at the break, to have a positive real part at
+   10 GHz, where both sides are capacitive (0.84 to 0.89 for pm_fvf, 2.7 to
+   2.9 for pm_boost and 0.085 for pm_buf at tt).
+
+Settled window against the instantaneous Ix
+   In the last microsecond of the final 10 uA plateau of ``signoff sim
+   signoff/sawlume.toml func --corner tt``, Iz against the instantaneous Ix
+   moves by up to 0.0028 %, because the solver steps move the photodiode
+   capacitor's current, while Iz against the settled Ix moves by 5.4e-6 %. The
+   ripple figures are taken against the settled Ix.
+
+Start-up over mismatch
+   Rows on the startup settling over 30 samples first failed 23 of them
+   (``signoff sim signoff/sawlume.toml startup --corner tt --samples 30``),
+   because an untrimmed sample at 10 uA can settle more than 1 % from Ix, so
+   ``settle_us`` never ends although the circuit starts. The reader now also
+   prints ``settle_own_us``, the settling to the sample's own final Iz, which
+   the mismatch rows hold, and leaves ``settle_us`` out where Iz ends outside
+   1 % of Ix, so that the row on it is not measured and fails.

@@ -6,10 +6,13 @@ before any circuit was designed, and the plan was corrected for each. DR-11
 and DR-12 came from a second reading of the plan and were each shown by a
 simulation of the first cut. DR-13 to DR-15 came from a review of the slew
 boost added for DR-11, made with the specification and the changed plan only,
-and each was shown by ngspice runs at the corners and crossings. The last
-column names the bench or run that shows the fix holds. Benches named here
-run in ``signoff run signoff/sawlume.toml`` at the tt, ss and ff corners
-unless the row says otherwise.
+and each was shown by ngspice runs at the corners and crossings. FC-1 to FC-11
+came from a review of the first cut by simulation, and LR-1 to LR-4 from a
+review of the plan for the drawn core. RV findings came from a review of the
+resized design and the drawn core, made with the specification and the
+changed plan only. The last column names the bench or run that shows the fix
+holds. Benches named here run in ``signoff run signoff/sawlume.toml`` at the
+tt, ss and ff corners unless the row says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +155,140 @@ unless the row says otherwise.
      - minor
      - The peak is taken from the ramp's end, when the photodiode lights.
      - ``startup`` (``vx_peak_late_v``), ``tests/test_startup.py``
+   * - FC-1
+     - At tt with Z at 0.85 V the sigma of Iz/Ix - 1 at 10 uA was 2.6 % over
+       30 samples (2.58 % over 100), 19 of 30 samples beyond 1 %, and nothing
+       in sign-off saw it.
+     - serious
+     - MS and MZ went to 400 um2 and MPF, MPZ and MPD to 864 um2 each. The
+       sigma reads 1.38 % over 100 samples (1.21 % expected from the split by
+       source). The datasheet gives the random error as an offset current and
+       a gain error, which a two-point trim removes.
+     - ``mismatch`` (project row ``random_error``, at most 2.6 %, and the
+       stretch row ``random_error_stretch`` at 1.3 %, missed at 1.38 %),
+       ``make mismatch-range`` (record in doc/mismatch_range.rst)
+   * - FC-2
+     - At ff, 1.98 V, 85 C MS and MZ were just in triode at 500 uA, the G
+       floor had 2 mV left, and at sf, 1.98 V, 85 C it missed by 9.6 mV.
+     - serious
+     - M1 and MN4 went to 240/1 and MS and MZ to 80/5. MS and MZ in triode
+       at 500 uA when hot is kept by design, with the FVF loop gain at 48 dB
+       or more there.
+     - ``headroom`` with a row for every matched device at every corner and
+       supply and temperature crossing (``headroom``), at the window's ends
+       (``headroom_window``), and the loop gain (``headroom_fvf_loop``, at
+       least 40 dB), and ``make crossings``
+   * - FC-3
+     - MS sits in ccii_fvf and MZ in ccii_zout, so no cell could hold their
+       common-centroid array.
+     - serious
+     - The core is drawn as one flat cell, in which MS and MZ form one
+       common-centroid array with dummies at both ends.
+     - ``signoff run signoff/core.toml`` (LVS of the core against the leaf
+       schematics)
+   * - FC-4
+     - With the MC gate tied to VSS the rz bench read 158.5 MOhm and a ratio
+       of 1153, while the DC current at Z was Ibz alone, and a bare 1 pF at
+       Z read as 159 GOhm.
+     - serious
+     - The rz bench checks the DC copy at its bias point, reads the real part
+       of the admittance with its sign, and prints the super-cascode side's
+       own Rz from a leaf-wired twin.
+     - ``rz`` (project rows ``rz_copy`` and ``rz_supercascode``), the planted
+       fault ``zout_cascode_gate_vss``, which must fail ``rz_copy``, and
+       ``tests/test_rz_bandwidth.py``
+   * - FC-5
+     - The reversed injection on the known loop read 76.6 degrees against
+       the true 67.3, and a conjugated T read 284 degrees, both accepted.
+     - minor
+     - The reader refuses a margin outside 0 to 180 degrees, a T without a
+       positive real part at the lowest frequency, and a ratio
+       (1 + tv)/(1 + ti) without a positive real part at the top of the
+       sweep, which is what shows the reversed injection.
+     - ``tests/test_decks.py`` (``tests/cases/loop_reversed.sp`` in ngspice)
+       and ``tests/test_loopgain.py``
+   * - FC-6
+     - An Iz rippling by 30 % at 20 MHz with OUT swinging 100 mV gave
+       err_pct 0.088 and buf_mv 0.29, and the startup reader read out_z_mv
+       near 0 with OUT swinging 200 mV and never checked Ix.
+     - minor
+     - Each settled window also gives its peak-to-peak ripple, and the
+       startup reader checks the settled Ix against the lit current.
+     - ``func`` and ``startup`` (project rows ``function_ripple``,
+       ``buffer_track_ripple``, ``startup_ripple``,
+       ``startup_buffer_ripple`` and their late twins),
+       ``tests/test_steps.py``, ``tests/test_startup.py``
+   * - FC-7
+     - An AC gain of 0.5 or -1 gave the same bandwidth.
+     - minor
+     - The reader requires the low-frequency gain within 1 % of +1.
+     - ``tests/test_rz_bandwidth.py``
+   * - FC-8
+     - With IBIAS 5 us late the slew-boost nodes floated, and MBO pulled G to
+       VDD and X to 0 V until about 1.5 us after IBIAS arrived.
+     - minor
+     - MBE, gated by IBIAS, sits in series under the comparator's pull-down,
+       and the keeper MBH holds KICK high without IBIAS, so MBO stays off.
+       X now rises until IBIAS flows (9.7 to 16 V in ngspice, whose bench
+       photodiode has no junction), so the datasheet requires IBIAS before
+       the laser is lit.
+     - ``startup`` (the late run, ``startup_mismatch_late`` over 30
+       samples)
+   * - FC-9
+     - On a fresh machine .ci/run installed only make, block benches named
+       the kit's absolute path, and documents gave figures that no named run
+       made.
+     - minor
+     - .ci/run installs python3, pip, patch, diffutils and make and fails
+       without PDK_ROOT, the block benches use $PDK_ROOT, and every figure in
+       the README and doc/ names its run.
+     - .ci/run with an empty HOME on a clean clone
+   * - FC-10
+     - headroom and boost_trip read @m device parameters, and the loop-gain
+       benches wire the leaf cells, so they break once the core is drawn.
+     - minor
+     - Those benches wire the leaf cells themselves and stay on the leaf
+       schematics, while decks that include sawlume_core get its extracted
+       netlist. The README says which figures are which.
+     - every bench in ``signoff run`` with the core's layout key set
+   * - FC-11
+     - During a direct 10 to 500 uA step the boost fires in bursts, so Iz
+       overshoots the photocurrent (655 to 808 uA at tt, ss and ff with
+       100 and 70 ns edges).
+     - minor
+     - Not fixed. Every settled row holds at the fastest stated edge (70 ns),
+       and the overshoot lasts some tens of ns. A boost proportional to
+       X - Y past a dead band would follow the edge, and the datasheet states
+       the overshoot.
+     - ``func`` (settled error, ``x_excursion`` at both edges)
+   * - LR-1
+     - The committed leaf netlists hold the wire-load capacitors, which the
+       LVS check refuses as ideal elements.
+     - serious
+     - ``make lvs-netlists`` writes each leaf with xschem's lvs_ignore set and
+       the core's LVS netlist cells/lvs/sawlume_core.spice, which CI
+       regenerates and compares.
+     - ``make check-netlists``, ``signoff run signoff/core.toml`` (LVS)
+   * - LR-2
+     - At 500 uA each ohm between the MS and MZ source returns is a 0.25 %
+       ratio error, which a capacitance-only extraction cannot show.
+     - serious
+     - MS and MZ return their sources at the array's centre through wide
+       straps, and boost_amp senses X and D at the MS and MZ drain straps.
+       The difference worked out from the drawn geometry is in the design
+       notes.
+     - doc/design_notes.rst (layout), from the drawn geometry
+   * - LR-3
+     - The drawn core redraws the fixed-seed mismatch sample, and a 30-seed
+       sigma has a 13 % standard error.
+     - serious
+     - The random-error row takes 100 samples and is held at 2.6 %, far
+       above the 1.38 % it reads.
+     - ``mismatch`` on the extracted core
+   * - LR-4
+     - The loop margins can only be taken on the leaf schematics, because
+       G and GS, and VC and the MC gate, are joined inside sawlume_core.
+     - minor
+     - Not changed. The three margins are the schematic's and say so, and
+       the layout adds tens of fF against pF at X, G and D4.
+     - ``pm_fvf``, ``pm_boost``, ``pm_buf`` on the leaf schematics

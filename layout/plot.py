@@ -35,5 +35,5 @@ for name, layer, datatype, colour in LAYERS:
 view.max_hier()
 area = db.DBox(*window) if window else view.active_cellview().cell.dbbox().enlarged(2, 2)
 view.zoom_box(area)
-height = 1000
+height = 500
 view.save_image(png, max(100, round(height * area.width() / area.height())), height)

@@ -1,20 +1,22 @@
 # sizes, from the leaf schematics
 # MOS: name generator w/finger l nf units drain gate source body
 set devices {
-    MS   nfet_01v8      10   3     6   6  X           G           VSS         VSS
-    MZ   nfet_01v8      10   3     6   6  D           G           VSS         VSS
+    MS   nfet_01v8      10   5     8   8  X           G           VSS         VSS
+    MZ   nfet_01v8      10   5     8   8  D           G           VSS         VSS
     M1   nfet_01v8_lvt  10   1     24  4  G           D4          X           VSS
     MN4  nfet_01v8_lvt  10   1     24  4  D4          D4          Y           VSS
     MC   nfet_01v8_lvt  10   0.5   20  1  Z           VC          D           VSS
-    MBM  nfet_01v8      1    2     1   1  MIRROR      MIRROR      VSS         VSS
-    MBL  nfet_01v8      1    2     1   1  TRIP        MIRROR      VSS         VSS
-    MBK  nfet_01v8      2    0.5   1   1  KICK        TRIP        VSS         VSS
+    MBM  nfet_01v8      4    2     2   1  MIRROR      MIRROR      VSS         VSS
+    MBL  nfet_01v8      4    2     2   1  TRIP        MIRROR      VSS         VSS
+    MBK  nfet_01v8      2    0.5   1   1  KICK        TRIP        KICK_TAIL   VSS
+    MBE  nfet_01v8      8    1     4   1  KICK_TAIL   IBIAS       VSS         VSS
     MBS  nfet_01v8      3.2  4     1   1  BOOST_PBIAS IBIAS       VSS         VSS
     MBD  pfet_01v8_lvt  2    4     1   1  BOOST_PBIAS BOOST_PBIAS VDD         VDD
     MBT  pfet_01v8_lvt  4    4     1   1  BOOST_TAIL  BOOST_PBIAS VDD         VDD
     MBU  pfet_01v8_lvt  1    4     1   1  KICK        BOOST_PBIAS VDD         VDD
-    MBO  pfet_01v8      2    0.5   1   1  G           KICK        VDD         VDD
-    MBX  pfet_01v8_lvt  8    1     1   1  MIRROR      X           BOOST_TAIL  BOOST_TAIL
+    MBO  pfet_01v8      6    0.5   2   1  G           KICK        VDD         VDD
+    MBH  pfet_01v8      0.42 20    1   1  KICK        IBIAS       VDD         VDD
+    MBX  pfet_01v8_lvt  3    1     1   1  MIRROR      X           BOOST_TAIL  BOOST_TAIL
     MBY  pfet_01v8_lvt  2    1     1   1  TRIP        Y           BOOST_TAIL  BOOST_TAIL
     MB0  nfet_01v8      4    2     2   1  IBST        IBST        VSS         VSS
     MB1  nfet_01v8      4    2     1   1  BVBP        IBST        VSS         VSS
@@ -38,28 +40,28 @@ set devices {
     MNPC nfet_01v8_lvt  5    1     6   1  VBP         IBIAS       NP          VSS
     MNC  nfet_01v8      4    4     1   1  NC          IBIAS       VSS         VSS
     MNCC nfet_01v8_lvt  5    1     3   1  VBC         IBIAS       NC          VSS
-    MPR  pfet_01v8      4    3     9   1  PR          VBP         VDD         VDD
-    MCR  pfet_01v8_lvt  5    4     8   1  VBP         VBC         PR          VDD
-    MPF  pfet_01v8      4    3     18  6  PF          VBP         VDD         VDD
-    MCF  pfet_01v8_lvt  5    4     16  4  G           VBC         PF          VDD
-    MPZ  pfet_01v8      4    3     18  6  PZ          VBP         VDD         VDD
-    MCZ  pfet_01v8_lvt  5    4     16  4  Z           VBC         PZ          VDD
-    MPD  pfet_01v8      4    3     18  6  PD          VBP         VDD         VDD
-    MCD  pfet_01v8_lvt  5    4     16  4  D4          VBC         PD          VDD
-    MPS  pfet_01v8      4    3     9   1  PS          VBP         VDD         VDD
-    MCS  pfet_01v8_lvt  5    4     8   1  IBST        VBC         PS          VDD
-    MPU  pfet_01v8      4    3     9   1  PU          VBP         VDD         VDD
-    MCU  pfet_01v8_lvt  5    4     8   1  IBUF        VBC         PU          VDD
+    MPR  pfet_01v8      9    6     8   1  PR          VBP         VDD         VDD
+    MCR  pfet_01v8_lvt  10   3     6   1  VBP         VBC         PR          VDD
+    MPF  pfet_01v8      9    6     16  4  PF          VBP         VDD         VDD
+    MCF  pfet_01v8_lvt  10   3     12  4  G           VBC         PF          VDD
+    MPZ  pfet_01v8      9    6     16  4  PZ          VBP         VDD         VDD
+    MCZ  pfet_01v8_lvt  10   3     12  4  Z           VBC         PZ          VDD
+    MPD  pfet_01v8      9    6     16  4  PD          VBP         VDD         VDD
+    MCD  pfet_01v8_lvt  10   3     12  4  D4          VBC         PD          VDD
+    MPS  pfet_01v8      9    6     8   1  PS          VBP         VDD         VDD
+    MCS  pfet_01v8_lvt  10   3     6   1  IBST        VBC         PS          VDD
+    MPU  pfet_01v8      9    6     8   1  PU          VBP         VDD         VDD
+    MCU  pfet_01v8_lvt  10   3     6   1  IBUF        VBC         PU          VDD
     MCB  pfet_01v8_lvt  5    4     4   1  VB1         VB1         VDD         VDD
 }
 # resistors: name generator w l segments bottom top
 set resistors {
-    RC   res_high_po_1p41 1.41 3.1  1  G   RC
-    RCB  res_high_po_0p35 0.35 70   5  VBC VB1
+    RC   res_high_po_1p41 1.41 2.2  1  G   RC
+    RCB  res_high_po_0p35 0.35 44   4  VBC VB1
 }
 # MIM capacitors: name w l nx ny top bottom
 set capacitors {
-    CC   27.5 27.5 2 2  RC  VSS
+    CC   30   30   2 2  RC  VSS
     CB   30   30   1 1  D4  VSS
     CCB  6    6    1 1  VC  VSS
 }
@@ -67,24 +69,26 @@ set capacitors {
 # floorplan, bottom row first; cc marks a common-centroid group with end dummies,
 # and a trailing k/n takes piece k of a group folded over n rows
 set rows {
-    {{MC} {MNRC MNYC MNPC MNCC} {MNR MNY MNP MNC}}
-    {{cc M1 MN4}}
-    {{MBM MBL MBK MBS} {MB0 MB1 MNC1 MNC2 MBC} {cc MN1 MN2}}
-    {{cc MS MZ}}
-    {{cc MIP MIN} {MBX MBY} {cc MP1 MP2} {MPB MPT MPB2}}
-    {{cc MPF MPZ MPD 0/2}}
+    {{MC} {MNRC MNYC MNPC} {MNR MNY MNP} {cc M1 MN4}}
+    {{cc MS MZ} {MBM MBL MBK MBE MBS} {MB0 MB1 MNC1 MNC2 MBC} {cc MN1 MN2} {MNC MNCC}}
+    {{cc MIP MIN} {MBX MBY} {cc MP1 MP2} {MPB MPT MPB2} {MBH} {res RC RCB}}
+    {{cc MPF MPZ MPD 0/2} {MCB}}
     {{cc MPF MPZ MPD 1/2}}
-    {{MPR MPS MPU} {MBD MBT MBU MBO}}
-    {{cc MCF MCZ MCD 0/2}}
-    {{cc MCF MCZ MCD 1/2}}
-    {{MCR MCS MCU MCB}}
-    {{res RC RCB}}
-    {{cap CC CB CCB}}
+    {{MPR MPS MPU} {MCU MBT MBU MBO}}
+    {{cc MCF MCZ MCD} {MCR MCS MBD}}
 }
+set ms_row 1
+
+# rows drawn upside down, so that neighbours share the straps of their common nets
+set flipped_rows {0 1 3 5}
+
+# the capacitors sit in a line over the PMOS rows from this one up, clear of the met3 risers
+set cap_row 3
+set cap_order {CC CB CCB}
 
 # strap widths
-array set track_width {VSS 2.0 VDD 1.5 X 1.0 D 1.0 Z 1.0}
-array set riser_width {VSS 3.0 VDD 2.0 X 1.0 D 1.0 Z 1.0}
+array set track_width {VSS 2.0 VDD 1.5 X 1.5 D 1.5 Z 1.0}
+array set riser_width {VSS 3.0 VDD 2.0 X 2.0 D 2.0 Z 1.0}
 set ports {VDD VSS IBIAS X Y Z IBUF}
 
 # geometry helpers, in um on the 5 nm grid
@@ -197,18 +201,23 @@ proc place_res {x name} {
     return $x
 }
 
-proc place_cap {x name} {
+# a capacitor placed with its lower left corner at x, y; returns its plate terminals
+proc place_cap {x y name} {
     global capacitors unit_count
-    upvar 1 row_list row_list
     foreach {cname w l nx ny top bottom} $capacitors {
         if {$cname ne $name} continue
         set inst U[incr unit_count]
         park
         magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $inst w $w l $l nx $nx ny $ny
         lassign [bbox $inst] x1 y1 x2 y2
-        shift $inst [expr {$x - $x1}] [expr {$::row_base - ($y1 + $y2) / 2}]
-        lappend row_list [list $inst [expr {$x + ($x2 - $x1) / 2}] [expr {$x2 - $x1}] [expr {$y2 - $y1}] CAP $w $nx $top $bottom]
-        return [expr {$x + $x2 - $x1 + 2.0}]
+        shift $inst [expr {$x - $x1}] [expr {$y - $y1}]
+        set out {}
+        for {set c 0} {$c < $nx} {incr c} {
+            set plate [expr {$x + $c * ($w + 3.06)}]
+            lappend out [list $top [expr {$plate + 2.0}] [expr {$y + 1.0}]]
+            lappend out [list $bottom [expr {$plate + $w + 1.86 - 0.26}] [expr {$y + 1.0}]]
+        }
+        return [list [expr {$x + $x2 - $x1}] $out]
     }
 }
 
@@ -223,11 +232,8 @@ foreach row $rows {
     foreach group $row {
         set kind [lindex $group 0]
         if {$kind eq "res"} {
+            if {$last_body ne ""} { set x [expr {$x + 2.0}] }
             foreach n [lrange $group 1 end] { set x [place_res $x $n] }
-            continue
-        }
-        if {$kind eq "cap"} {
-            foreach n [lrange $group 1 end] { set x [place_cap $x $n] }
             continue
         }
         set seq [sequence $group]
@@ -242,7 +248,7 @@ foreach row $rows {
             set group_first 0
         }
     }
-    lappend placed [list $row_base $row_list]
+    lappend placed [list $row_base $row_list [expr {[llength $placed] in $flipped_rows}]]
 }
 
 # terminals of a unit: {net x y direction layer}
@@ -256,16 +262,6 @@ proc unit_terminals {unit} {
         lappend out [list $bottom_net $cx [expr {-$top + 0.8}] down m1]
         lappend out [list $top_net $cx [expr {$top - 0.8}] up m1]
         lappend out [list VSS [expr {$cx - $width / 2}] [expr {-$top}] down ring]
-        return $out
-    }
-    if {$name eq "CAP"} {
-        lassign $unit - - - - - w nx top_net bottom_net
-        set left [expr {$cx - $width / 2}]
-        for {set c 0} {$c < $nx} {incr c} {
-            set plate [expr {$left + $c * ($w + 3.06)}]
-            lappend out [list $top_net [expr {$plate + 2.0}] [expr {-$top + 1.0}] down m4]
-            lappend out [list $bottom_net [expr {$plate + $w + 1.86 - 0.26}] [expr {-$top + 1.0}] down m4]
-        }
         return $out
     }
     lassign $unit - - - - - of nf group_first
@@ -297,13 +293,10 @@ proc unit_terminals {unit} {
     return $out
 }
 
-# rows stacked with their strap channels; source and drain straps below a row, gates above
-set gap 0.5
-set y 0.0
-set tracks {}
-set stubs {}
+# terminals and channel nets of every row
+set row_nets {}
 foreach row_entry $placed {
-    lassign $row_entry base row_list
+    lassign $row_entry base row_list flip
     set terms {}
     set bars {}
     set bottom 1e9
@@ -313,7 +306,14 @@ foreach row_entry $placed {
         set bottom [expr {min($bottom, -$h)}]
         set top [expr {max($top, $h)}]
         foreach t [unit_terminals $unit] {
-            if {[lindex $t 3] eq "bar"} { lappend bars $t } else { lappend terms $t }
+            lassign $t net x y1 dir x2 y2
+            if {$dir eq "bar"} {
+                if {$flip} { set t [list - $x [expr {-$y2}] bar $x2 [expr {-$y1}]] }
+                lappend bars $t
+            } else {
+                if {$flip} { set t [list $net $x [expr {-$y1}] [expr {$dir eq "up" ? "down" : "up"}] $x2] }
+                lappend terms $t
+            }
         }
     }
     set down_nets {}
@@ -324,15 +324,62 @@ foreach row_entry $placed {
             if {$net ni $down_nets} { lappend down_nets $net }
         } elseif {$net ni $up_nets} { lappend up_nets $net }
     }
+    lappend row_nets [list $row_list $terms $bars $bottom $top $down_nets $up_nets]
+}
+
+# nets shared across each channel, widest first, leaving out any whose stubs would cross
+# a stub of another shared net coming from the other side
+proc crosses {below above order} {
+    foreach a $below {
+        lassign $a net_a xa
+        foreach b $above {
+            lassign $b net_b xb
+            if {$net_a ne $net_b && abs($xa - $xb) < 0.5 &&
+                [lsearch $order $net_a] > [lsearch $order $net_b]} { return 1 }
+        }
+    }
+    return 0
+}
+set channel_shared {}
+foreach entry $row_nets next [lrange $row_nets 1 end] {
+    set common [lmap n [lindex $entry 6] {expr {$n in [lindex $next 5] ? $n : [continue]}}]
+    set common [lmap pair [lsort -real -decreasing -index 0 [lmap n $common {list [width_of track_width $n 0.6] $n}]] {
+        lindex $pair 1
+    }]
+    set kept {}
+    foreach net $common {
+        set order [concat $kept $net]
+        set below [lsearch -all -inline -index 3 [lsearch -all -inline -regexp [lindex $entry 1] "^([join $order |]) "] up]
+        set above [lsearch -all -inline -index 3 [lsearch -all -inline -regexp [lindex $next 1] "^([join $order |]) "] down]
+        if {![crosses $below $above $order]} { lappend kept $net }
+    }
+    lappend channel_shared $kept
+}
+
+# rows stacked with their strap channels; source and drain straps below a row and gates above,
+# the other way round in a flipped row. A net on both sides of a channel gets one strap.
+set gap 0.2
+set y 0.0
+set tracks {}
+set stubs {}
+set shared {}
+foreach row_entry $placed entry $row_nets next_shared $channel_shared {
+    set base [lindex $row_entry 0]
+    lassign $entry row_list terms bars bottom top down_nets up_nets
+    lappend row_floor $y
     set y [expr {$y + 1.0}]
-    set track_y {}
+    set track_y $shared
     foreach net [lreverse $down_nets] {
+        if {[dict exists $track_y $net]} continue
         set tw [width_of track_width $net 0.6]
         dict set track_y $net [expr {$y + $tw / 2}]
         set y [expr {$y + $tw + $gap}]
     }
     set dy [expr {$y + 0.6 - $bottom}]
-    foreach unit $row_list { shift [lindex $unit 0] 0 [expr {$dy - $base}] }
+    foreach unit $row_list {
+        if {[lindex $row_entry 2]} { select cell [lindex $unit 0]; upsidedown }
+        shift [lindex $unit 0] 0 [expr {$dy - $base}]
+    }
     foreach b $bars {
         lassign $b - x1 y1 - x2 y2
         rect m1 $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}]
@@ -342,9 +389,12 @@ foreach row_entry $placed {
         if {$dir ne "down"} continue
         lappend stubs [list $net $x [expr {$ty + $dy}] [dict get $track_y $net] $layer]
     }
-    dict for {net ty} $track_y { lappend tracks [list $net $ty [width_of track_width $net 0.6]] }
+    dict for {net ty} $track_y {
+        if {![dict exists $shared $net]} { lappend tracks [list $net $ty [width_of track_width $net 0.6]] }
+    }
     set y [expr {$dy + $top + 0.6}]
     set track_y {}
+    set up_nets [concat [lmap n $up_nets {expr {$n in $next_shared ? [continue] : $n}}] $next_shared]
     foreach net $up_nets {
         set tw [width_of track_width $net 0.6]
         dict set track_y $net [expr {$y + $tw / 2}]
@@ -356,20 +406,14 @@ foreach row_entry $placed {
         lappend stubs [list $net $x [expr {$ty + $dy}] [dict get $track_y $net] $layer]
     }
     dict for {net ty} $track_y { lappend tracks [list $net $ty [width_of track_width $net 0.6]] }
+    set shared [dict filter $track_y script {net ty} {expr {$net in $next_shared}}]
     lappend row_centre $dy
 }
-set core_top $y
 
 # risers: one met3 column a net, VSS, X and D at the centre of the MS/MZ array
-set centre_row [lindex $placed 3 1]
-set ms_left [lindex $centre_row 0 1]
-set ms_right [lindex $centre_row end 1]
-set ms_centre [expr {($ms_left + $ms_right) / 2}]
+set ms_units [lsearch -all -inline -regexp [lindex $placed $ms_row 1] { (MS|MZ) [0-9]+ [01]$}]
+set ms_centre [expr {([lindex $ms_units 0 1] + [lindex $ms_units end 1]) / 2}]
 array set riser_x [list VSS $ms_centre X [expr {$ms_centre - 3.0}] D [expr {$ms_centre + 3.0}]]
-foreach stub $stubs {
-    lassign $stub net x - - layer
-    if {$layer eq "m4" && $net ne "VSS" && ![info exists riser_x($net)]} { set riser_x($net) $x }
-}
 set count {}
 foreach t $tracks { dict incr count [lindex $t 0] }
 set slot 1.0
@@ -387,6 +431,24 @@ dict for {net n} $count {
     }
     set riser_x($net) $x
     set slot [expr {$x + $rw / 2 + 0.6}]
+}
+
+# capacitors right of every riser, each plate stub down to the highest strap of its net below
+set x 2.0
+foreach {net rx} [array get riser_x] { set x [expr {max($x, $rx + [width_of riser_width $net 0.6] / 2 + 2.0)}] }
+set cap_bottom [expr {[lindex $row_floor $cap_row] + 1.0}]
+foreach name $cap_order {
+    lassign [place_cap $x $cap_bottom $name] x plates
+    set x [expr {$x + 2.0}]
+    foreach plate $plates {
+        lassign $plate net px py
+        set best {}
+        foreach t $tracks {
+            lassign $t tnet ty tw
+            if {$tnet eq $net && $ty + $tw / 2 < $cap_bottom - 1.0 && ($best eq "" || $ty > $best)} { set best $ty }
+        }
+        lappend stubs [list $net $px $py $best m4]
+    }
 }
 
 # a capacitor stub lands on its strap clear of the other nets' risers
@@ -421,7 +483,7 @@ foreach stub $stubs {
         }
         ring {
             rect mcon [expr {$x - 0.085}] [expr {$y1 - 0.085}] [expr {$x + 0.085}] [expr {$y1 + 0.085}]
-            rect m1 [expr {$x - 0.145}] [expr {$y1 + 0.145}] [expr {$x + 0.145}] $end
+            rect m1 [expr {$x - 0.145}] [expr {$y2 < $y1 ? $y1 + 0.145 : $y1 - 0.145}] [expr {$x + 0.145}] $end
             rect m1 [expr {$x - 0.16}] [expr {$y2 - $tw / 2}] [expr {$x + 0.16}] [expr {$y2 + $tw / 2}]
             rect via1 [expr {$x - 0.13}] [expr {$y2 - $tw / 2 + 0.08}] [expr {$x + 0.13}] [expr {$y2 + $tw / 2 - 0.08}]
         }
@@ -444,6 +506,12 @@ foreach t $tracks {
     foreach stub $stubs {
         if {[lindex $stub 0] eq $net && abs([lindex $stub 3] - $ty) < 1e-6} { lappend xs [lindex $stub 1] }
     }
+    # pads of one net closer than the metal1 spacing are joined
+    set pads [lsort -real [lmap stub $stubs {expr {[lindex $stub 0] eq $net && abs([lindex $stub 3] - $ty) < 1e-6 &&
+        [lindex $stub 4] ne "m4" ? [lindex $stub 5] : [continue]}}]]
+    foreach a [lrange $pads 0 end-1] b [lrange $pads 1 end] {
+        if {$b - $a < 0.6} { rect m1 [expr {$a - 0.16}] [expr {$ty - $tw / 2}] [expr {$b + 0.16}] [expr {$ty + $tw / 2}] }
+    }
     if {[info exists riser_x($net)]} { lappend xs $riser_x($net) }
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.5}]
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.5}]
@@ -461,12 +529,16 @@ foreach {net x} [array get riser_x] {
     rect m3 [expr {$x - $rw / 2}] [tcl::mathfunc::min {*}$ys] [expr {$x + $rw / 2}] [tcl::mathfunc::max {*}$ys]
 }
 
-# port labels, each on the strap nearest the MS/MZ row
-set ms_y [lindex $row_centre 3]
+# port labels, each on its strap nearest the MS/MZ row on that row's source and drain side,
+# so that the photodiode current and the MS/MZ return meet their risers in that channel
+set ms_y [lindex $row_centre $ms_row]
+set side [expr {[lindex $placed $ms_row 2] ? -1 : 1}]
 foreach net $ports {
     set best {}
     foreach t [dict get $track_list $net] {
-        if {$best eq "" || abs([lindex $t 0] - $ms_y) < abs([lindex $best 0] - $ms_y)} { set best $t }
+        set distance [expr {$side * ($ms_y - [lindex $t 0])}]
+        if {$distance < 0} { set distance [expr {1000.0 - $distance}] }
+        if {$best eq "" || $distance < [lindex $best 1]} { set best [list [lindex $t 0] $distance] }
     }
     set ty [lindex $best 0]
     if {[info exists riser_x($net)]} {

@@ -20,14 +20,15 @@ def ramp_end(time, supply):
     return float(time[reached[0]])
 
 
-def settle_time(time, iz, settled_ix, start, tolerance):
-    """Time after start from which |iz/Ix - 1| stays within tolerance, with Ix
-    the settled input current. The instantaneous ix carries the photodiode
-    capacitance's share of every step of the solver, so it is not used."""
+def settle_time(time, iz, target, start, tolerance):
+    """Time after start from which |iz/target - 1| stays within tolerance, or
+    None where Iz is outside it at the end of the run. The target is a settled
+    current: the instantaneous ix carries the photodiode capacitance's share of
+    every step of the solver, so it is not used."""
     after = time >= start
-    outside = after & (np.abs(iz / settled_ix - 1.0) > tolerance)
+    outside = after & (np.abs(iz / target - 1.0) > tolerance)
     if outside[-1]:
-        raise MeasureError("Iz is not within tolerance at the end of the run")
+        return None
     if not np.any(outside):
         return 0.0
     last = np.nonzero(outside)[0][-1]
@@ -52,8 +53,17 @@ def judge(table, tolerance, window, path="", photocurrent=10e-6, shunt=10e6):
     expected_ix = lit_current(photocurrent, shunt, float(np.mean(supply[tail])), float(np.mean(vx[tail])))
     if abs(settled_ix / expected_ix - 1.0) > tolerance:
         raise MeasureError(f"{path}: settled Ix of {settled_ix:.4e} A, {expected_ix:.4e} A lit")
-    return {
-        "settle_us": 1e6 * settle_time(time, iz, settled_ix, start, tolerance),
+    # against its own settled Iz, so that a mismatch sample with an untrimmed
+    # error above the tolerance still shows whether it started
+    settled_iz = float(np.mean(iz[tail]))
+    own = settle_time(time, iz, settled_iz, start, tolerance)
+    if own is None:
+        raise MeasureError(f"{path}: Iz still moves by more than the tolerance at the end of the run")
+    figures = {"settle_own_us": 1e6 * own}
+    copy = settle_time(time, iz, settled_ix, start, tolerance)
+    if copy is not None:
+        figures["settle_us"] = 1e6 * copy
+    return figures | {
         "out_z_mv": 1e3 * abs(float(np.mean((vout - vz)[tail]))),
         "ripple_pct": 100.0 * float(np.ptp(iz[tail])) / settled_ix,
         "out_z_ripple_mv": 1e3 * float(np.ptp((vout - vz)[tail])),
@@ -72,6 +82,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     figures = judge(read(args.file), args.tolerance, args.window, args.file, args.photocurrent, args.shunt)
+    if "settle_us" not in figures:
+        print(f"startup: {args.file}: Iz is not within {100 * args.tolerance:g} % of Ix at the end of the run, "
+              "so settle_us is not printed", file=sys.stderr)
     for name, value in figures.items():
         stem, unit = name.rsplit("_", 1)
         emit(f"{stem}{args.suffix}_{unit}", value)

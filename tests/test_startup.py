@@ -34,15 +34,32 @@ def test_slower_loop_reads_longer():
     assert slow == pytest.approx(4 * fast, rel=0.02)
 
 
-def test_unsettled_run_fails():
-    with pytest.raises(MeasureError):
-        startup.judge(power_up(tau=100e-6), 0.01, 1e-6)
+def test_unsettled_run_gives_no_settling():
+    figures = startup.judge(power_up(tau=100e-6), 0.01, 1e-6)
+    assert "settle_us" not in figures
+    assert figures["settle_own_us"] > 10
+
+
+def test_copy_error_beyond_the_tolerance_still_settles_to_its_own_level(tmp_path, capsys):
+    table = power_up()
+    table["iz"] = table["iz"] * 1.02
+    startup.main([str(write_table(tmp_path / "s.dat", table))])
+    printed = printed_figures(capsys)
+    assert "settle_us" not in printed
+    assert printed["settle_own_us"] == pytest.approx(TAU * np.log(10) * 1e6, abs=0.01)
+
+
+def test_own_settling_of_a_slower_loop_reads_longer():
+    fast = startup.judge(power_up(tau=0.5e-6), 0.01, 1e-6)["settle_own_us"]
+    slow = startup.judge(power_up(tau=2e-6), 0.01, 1e-6)["settle_own_us"]
+    assert slow == pytest.approx(4 * fast, rel=0.05)
 
 
 def test_suffix_names_the_second_run(tmp_path, capsys):
     startup.main([str(write_table(tmp_path / "s.dat", power_up())), "--suffix", "_late"])
     names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
-    assert names == ["settle_late_us", "out_z_late_mv", "ripple_late_pct", "out_z_ripple_late_mv", "vx_peak_late_v"]
+    assert names == ["settle_own_late_us", "settle_late_us", "out_z_late_mv", "ripple_late_pct", "out_z_ripple_late_mv",
+                     "vx_peak_late_v"]
 
 
 def test_missing_supply_fails():

@@ -8,7 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-CONFIG = Path("crossings/crossings.toml")
+CONFIG = Path("records/crossings.toml")
 BENCHES = ["xfer", "rz", "bw", "pm_fvf", "pm_boost", "pm_buf", "idd", "func", "startup", "headroom", "boost_trip"]
 OUT = Path("build/crossings")
 
@@ -68,7 +68,7 @@ def write(results, names, command):
         "Crossings",
         "=========",
         "",
-        "Written by ``crossings/run.py`` from the run below; do not edit. Each",
+        "Written by ``records/crossings.py`` from the run below; do not edit. Each",
         "cell is the figure that ``signoff sim`` printed for the row at that",
         "crossing, followed by signoff's own status for it, which names the",
         "netlist (schematic or extracted layout). A row with no figure had no",
@@ -113,7 +113,7 @@ def main(argv=None):
             names += [name for name in found if name not in names]
     if not names:
         sys.exit("crossings: no run gave a result")
-    write(results, names, f"make crossings  (python3 crossings/run.py -j {args.j})")
+    write(results, names, f"make crossings  (python3 records/crossings.py -j {args.j})")
     failed = [corner["name"] for corner in results if corner["found"] is None]
     if failed:
         sys.exit("crossings: no result at " + ", ".join(failed))
