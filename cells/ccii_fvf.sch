@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 980 -600 0 0 {name=lMBDg lab=BOOST_PBIAS}
 C {devices/lab_pin.sym} 1020 -570 0 1 {name=lMBDd lab=BOOST_PBIAS}
 C {devices/lab_pin.sym} 1020 -600 0 1 {name=lMBDb lab=VDD}
 T {4 ua bias diode} 1060 -650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -600 0 0 {name=MBT L=4 W=4 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -600 0 0 {name=MBT L=4 W=12 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -630 0 1 {name=lMBTs lab=VDD}
 C {devices/lab_pin.sym} 1280 -600 0 0 {name=lMBTg lab=BOOST_PBIAS}
 C {devices/lab_pin.sym} 1320 -570 0 1 {name=lMBTd lab=BOOST_TAIL}
@@ -68,31 +68,31 @@ C {devices/lab_pin.sym} 1880 -600 0 0 {name=lMBOg lab=KICK}
 C {devices/lab_pin.sym} 1920 -570 0 1 {name=lMBOd lab=G}
 C {devices/lab_pin.sym} 1920 -600 0 1 {name=lMBOb lab=VDD}
 T {w 12 slews g with the ms and mz gates on a 100 ns edge at 1.62 v, 85 c} 1960 -650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -350 0 0 {name=MBX L=1 W=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -350 0 0 {name=MBX L=1 W=9 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -380 0 1 {name=lMBXs lab=BOOST_TAIL}
 C {devices/lab_pin.sym} 980 -350 0 0 {name=lMBXg lab=X}
 C {devices/lab_pin.sym} 1020 -320 0 1 {name=lMBXd lab=MIRROR}
 C {devices/lab_pin.sym} 1020 -350 0 1 {name=lMBXb lab=BOOST_TAIL}
 T {1.5 times mby: trips 34 to 77 mv above y over corners and window} 1060 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -350 0 0 {name=MBY L=1 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -350 0 0 {name=MBY L=1 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -380 0 1 {name=lMBYs lab=BOOST_TAIL}
 C {devices/lab_pin.sym} 1280 -350 0 0 {name=lMBYg lab=Y}
 C {devices/lab_pin.sym} 1320 -320 0 1 {name=lMBYd lab=TRIP}
 C {devices/lab_pin.sym} 1320 -350 0 1 {name=lMBYb lab=BOOST_TAIL}
 T {trip side of the pair} 1360 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=MBM L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=MBM L=2 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -130 0 1 {name=lMBMd lab=MIRROR}
 C {devices/lab_pin.sym} 980 -100 0 0 {name=lMBMg lab=MIRROR}
 C {devices/lab_pin.sym} 1020 -70 0 1 {name=lMBMs lab=VSS}
 C {devices/lab_pin.sym} 1020 -100 0 1 {name=lMBMb lab=VSS}
 T {w/l 4 so that mbx keeps its vsd when hot} 1060 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=MBL L=2 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=MBL L=2 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -130 0 1 {name=lMBLd lab=TRIP}
 C {devices/lab_pin.sym} 1280 -100 0 0 {name=lMBLg lab=MIRROR}
 C {devices/lab_pin.sym} 1320 -70 0 1 {name=lMBLs lab=VSS}
 C {devices/lab_pin.sym} 1320 -100 0 1 {name=lMBLb lab=VSS}
 T {sinks the mbx current from trip} 1360 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -100 0 0 {name=MBK L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -100 0 0 {name=MBK L=0.5 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -130 0 1 {name=lMBKd lab=KICK}
 C {devices/lab_pin.sym} 1580 -100 0 0 {name=lMBKg lab=TRIP}
 C {devices/lab_pin.sym} 1620 -70 0 1 {name=lMBKs lab=KICK_TAIL}

@@ -106,16 +106,36 @@ Slew boost after the resize
    down on KICK. A keeper with its gate at VSS (0.42/8) sourced about 4 uA at
    ff and kept the comparator from tripping (``boost_trip`` found no trip at
    ff). The keeper's gate went to IBIAS at L = 20, MBE to 16/4, MBO to W = 8
-   and MBX to W = 4 (ratio 2 to MBY), which trips at 57 to 67 mV above Y and
-   holds X to 0.81 to 0.84 V on both direct steps at tt, ss and ff.
+   and MBX to W = 4 (ratio 2 to MBY).
+
+Comparator mirror in triode when hot
+   At fs, 1.98 V, 85 C with IBIAS at 22 uA and Y at 0.43 V the transfer error
+   read 1.42 % (``signoff sim records/crossings.toml xfer --corner
+   fs_1v98_85c --at i_bias=22u --at y_bias=0.43``), and the trip at nominal
+   bias there was 19.6 mV. The W/L 0.5 mirror diode MBM needed 0.86 V at
+   4.4 uA, so MBX had 0.11 V of Vsd against 0.33 V of Vdsat, the 2 to 1 ratio
+   of the pair was lost, and MBO sourced 0.14 to 2.4 uA into G with X below Y,
+   which adds to Iz one for one. MBM and MBL went to 8/2, which raised the trip
+   to 60 to 110 mV, too late for a fast edge when hot, so MBX went to W = 3
+   (ratio 1.5). The trip now reads 35.5 to 59.7 mV over the corners, supply,
+   temperature and window ends, and the boost's current into G with X at Y
+   at most 2.5e-5 nA (``boost_trip``, ``boost_leak``,
+   ``boost_leak_mismatch``), and the same xfer point reads 0.084 %.
 
 Fastest photocurrent edge
    A study deck stepping straight from 10 to 500 uA and back with edges of
    100, 70, 50, 30 and 10 ns kept X below 0.9 V at tt, ss and ff down to 70 ns
-   (0.81, 0.84 and 0.82 V). At 50 ns ss read 1.01 V. The function bench runs
-   the step at 70 ns after the one at 100 ns. The boost still fires in bursts,
-   so during the 100 ns edge Iz peaks at 655, 705 and 720 uA (tt, ss, ff), and
-   at 70 ns at 766, 683 and 808 uA, against 500 uA of photocurrent.
+   (0.81, 0.84 and 0.82 V), but at ss, 1.62 V, 85 C a 70 ns edge took X to
+   0.93 V and, at the window's ends, to 0.97 V (``signoff sim
+   records/crossings.toml func --corner ss_1v62_85c``), where only 0.65 V of
+   reverse bias is left on the photodiode. The stated edge is 100 ns. Even at
+   100 ns X reached 0.92 V at ss, 1.62 V, 85 C with IBIAS at 18 uA and Y at
+   0.46 V (``x_excursion_window``). A wider MBO (W = 12 and 16) or MBE alone
+   gained 30 mV or less, because each one's current was limited by the
+   other. MBE went to 32/1 and MBO to 12/0.5 together, which holds X to
+   0.863 V there. The boost still fires in bursts, so Iz overshoots the
+   photocurrent during a direct step (655 to 720 uA at tt, ss and ff on the
+   first resize with 100 ns edges).
 
 X with IBIAS late
    With MBO held off, nothing pulls X down before IBIAS arrives, and the late
@@ -129,9 +149,13 @@ X with IBIAS late
 Operating window
    The headroom bench at the ends of Y and IBIAS (``signoff sim
    signoff/sawlume.toml headroom --corner tt,ss,ff --at y_bias=... --at
-   i_bias=...``) set the window to Y of 0.43 to 0.46 V and IBIAS of 18 to
-   22 uA. Outside it the G floor reads -8.7 mV at Y = 0.48 V and the MCF
-   margin -3.9 mV at 24 uA.
+   i_bias=...``) first set the window to Y of 0.43 to 0.46 V and IBIAS of 18
+   to 22 uA. Outside it the G floor reads -8.7 mV at Y = 0.48 V and the MCF
+   margin -3.9 mV at 24 uA. At the sf, 1.98 V, 85 C crossing the G floor read
+   -6.3 mV with IBIAS at 18 uA and Y at 0.46 V, and -3.3 mV with IBIAS at
+   19 uA (``signoff sim records/crossings.toml headroom --corner
+   sf_1v98_85c``), against 3.5 mV with Y at 0.45 V, so the window's top was
+   brought to Y = 0.45 V.
 
 ccii_zout and boost_amp
 -----------------------
@@ -278,3 +302,95 @@ Start-up over mismatch
    prints ``settle_own_us``, the settling to the sample's own final Iz, which
    the mismatch rows hold, and leaves ``settle_us`` out where Iz ends outside
    1 % of Ix, so that the row on it is not measured and fails.
+
+Layout
+------
+
+The core is one flat cell drawn by ``layout/sawlume_core.tcl`` (``make
+layout``). Entries name ``signoff extract signoff/core.toml sawlume_core`` or
+``signoff run signoff/core.toml`` on the drawn layout.
+
+Generators broken by a helper procedure
+   The script's first ``snap`` procedure replaced Magic's own command of that
+   name, which the kit's generators call, and every device failed. The helper
+   is named ``grid``.
+
+Devices dropped on top of identical copies
+   Magic dropped 19 devices with "would end up on top of an identical copy of
+   itself", because identical units of the two folded halves of an array were
+   made at the same point before the rows were stacked. Each new device is now
+   made at its own parking place and then moved.
+
+Stubs short of the device strips
+   The extraction read 103 nfet_01v8_lvt against 7 in the schematic, because
+   the device size was taken from its bounding box less a fixed implant margin,
+   which is wider for lvt devices, and the stubs stopped 55 nm short of the
+   strips. The size is read from the generated cell's FIXED_BBOX, and stubs
+   overlap the strips by 0.2 um.
+
+Floating dummy gates and gate-pad slivers
+   A one-finger dummy's gate strap did not reach its source and drain strips,
+   so its gate floated, and gate straps 5 nm off the generator's pads left
+   met1 slivers (24 m1.2 errors in KLayout, 72 in Magic). The dummy's strap
+   spans its strips, and gate straps cover the pads by 10 nm on each side.
+
+Capacitor stub on a riser
+   After MS and MZ went to one-finger units, the VSS riser at the new array
+   centre met a capacitor stub's landing pad (one m3.2 error). Capacitor stubs
+   land on their strap clear of other nets' risers.
+
+Shared straps of flipped rows
+   The compacted floorplan flips every other row so that two rows share one
+   strap for a net. In its first version X shorted to VSS (9 m1.2 errors in
+   KLayout, 106 met1.2 in Magic), because stubs of different shared nets
+   arriving from the two rows overlapped in the channel. Shared nets are chosen
+   for each channel, widest first, and a net is left out where its stubs come
+   within 0.5 um of another shared net's stub from the other side. VSS pads of
+   two rows that landed 0.43 um apart on the shared strap (one m1.2 and 22
+   met1.2 errors) are now joined in met1.
+
+RCB in short segments
+   RCB drawn as eight segments of 5.5 um read L = 40 against 44 in the
+   schematic, so it is drawn as four segments of 11 um.
+
+Photodiode current past the sense tap
+   The X label first sat on the X gate strap of row 2, because the label rule
+   still took the MS and MZ row to be row 3, so the photodiode current would
+   have run down the X riser past boost_amp's sense tap. Each label now goes
+   on the strap nearest the MS and MZ row.
+
+Via drop at the D sense point
+   MC's 520 uA crossed the four via2 cuts of a 1 um strap under a 1 um riser
+   at the D sense point (443 uV, -0.031 % at ff). The X and D straps are now
+   1.5 um and their risers 2 um, which gives 12 cuts and 148 uV.
+
+Source returns and sense paths of MS and MZ
+   MS and MZ are one row of sixteen one-finger units in the order
+   ABBAABBAABBAABBA (A is MS) with a dummy at each end. Their sources return on
+   a 2 um met2 strap to the 3 um VSS riser at the array's centre, and the X and
+   D straps meet their risers 3 um either side of it, where boost_amp takes its
+   inputs above the MS and MZ straps, so that the sense risers carry no DC
+   current there. The capacitance-only extraction cannot show wire resistance,
+   so the drops were worked out from the drawn straps, with met2 at
+   0.125 ohm/sq and via2 at 3.41 ohm a cut (Magic's typical values), and the
+   currents, gm and gds of an operating point of the schematic core at
+   Ix = 500 uA (520 uA in each of MS and MZ).
+
+   =====================================================  ============
+   Path                                                   Drop (uV)
+   =====================================================  ============
+   MS sources above the VSS riser, current weighted       586
+   MZ sources above the VSS riser, current weighted       612
+   X sense point above the MS drains                      398
+   D sense point above the MZ drains (with 148 in via2)   548
+   =====================================================  ============
+
+   The MZ sources sit 26 uV above the MS sources (0.050 ohm equivalent) and the
+   MZ drains 150 uV below the MS drains. The ratio error this gives is -0.015,
+   -0.013 and -0.019 % at tt, ss and ff (source term (gm + gds) times the
+   difference over the current, sense term gds times the difference), and
+   -0.022 % at ff with met2 at its high corner. The source difference comes
+   from the unit order and does not move with the riser's place in the centre
+   gap. The ss figures came from the deck without MBH, because a plain ngspice
+   operating point at ss, -40 C with the kit's combined library stopped on a
+   parameter check of MBH (Pclm not positive); MBH carries picoamperes there.

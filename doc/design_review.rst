@@ -292,3 +292,45 @@ tt, ss and ff corners unless the row says otherwise.
      - Not changed. The three margins are the schematic's and say so, and
        the layout adds tens of fF against pF at X, G and D4.
      - ``pm_fvf``, ``pm_boost``, ``pm_buf`` on the leaf schematics
+   * - RV-1
+     - At fs, 1.98 V, 85 C with IBIAS at 22 uA and Y at 0.43 V the transfer
+       error read 1.42 %, and the slew-boost trip at nominal bias there was
+       19.6 mV. The comparator's W/L 0.5 mirror diode left MBX in triode, so
+       the pair lost its ratio and MBO sourced up to 2.4 uA into G with X
+       below Y, which adds to Iz.
+     - serious
+     - MBM and MBL went to 8/2 and MBX to W = 3. The trip reads 35.5 to
+       59.7 mV and the boost's current with X at Y at most 2.5e-5 nA over
+       the corners, supply, temperature and window ends, and the same xfer
+       point reads 0.084 %.
+     - ``boost_trip`` and ``boost_leak`` at the supply and temperature
+       crossings and window ends, ``boost_leak_mismatch`` over 30 samples,
+       ``make crossings``
+   * - RV-2
+     - A direct 10 to 500 uA step with the 70 ns edge first planned for the
+       datasheet took X to 0.93 V at ss, 1.62 V, 85 C and to 0.97 V at the
+       window's ends, where x_excursion (0.9 V) ran only at the three
+       corners.
+     - serious
+     - The stated fastest edge is 100 ns. MBE went to 32/1 and MBO to 12/0.5,
+       which hold X to 0.863 V at the worst crossing and window end with
+       100 ns edges.
+     - ``func`` (project row ``x_excursion_window`` at the supply and
+       temperature crossings and window ends)
+   * - RV-3
+     - At sf, 1.98 V, 85 C with IBIAS at 18 uA and Y at 0.46 V the G floor
+       read -6.3 mV.
+     - minor
+     - The window's top was brought to Y = 0.45 V, where the floor reads
+       3.5 mV at that crossing.
+     - ``headroom_window``, ``make crossings``
+   * - RV-4
+     - MS and MZ in triode when hot make Iz follow Vds(MZ) - Vds(MS), so the
+       boost_amp offset weighs twice as much at 85 C. The sigma of the gain
+       error over mismatch grows from 0.23 % at 27 C to 0.41 % at 85 C, and
+       a trim at 27 C moves by 0.19 % sigma at 85 C.
+     - minor
+     - Not fixed. No row of the specification covers it, and every sample's
+       untrimmed error at 500 uA stays far inside 1 %. The datasheet gives
+       the gain error at both temperatures and its drift.
+     - ``make mismatch-range`` (doc/mismatch_range.rst, 27 and 85 C)

@@ -6,18 +6,18 @@ set devices {
     M1   nfet_01v8_lvt  10   1     24  4  G           D4          X           VSS
     MN4  nfet_01v8_lvt  10   1     24  4  D4          D4          Y           VSS
     MC   nfet_01v8_lvt  10   0.5   20  1  Z           VC          D           VSS
-    MBM  nfet_01v8      4    2     2   1  MIRROR      MIRROR      VSS         VSS
-    MBL  nfet_01v8      4    2     2   1  TRIP        MIRROR      VSS         VSS
-    MBK  nfet_01v8      2    0.5   1   1  KICK        TRIP        KICK_TAIL   VSS
+    MBM  nfet_01v8      6    2     4   1  MIRROR      MIRROR      VSS         VSS
+    MBL  nfet_01v8      6    2     4   1  TRIP        MIRROR      VSS         VSS
+    MBK  nfet_01v8_lvt  2    0.5   1   1  KICK        TRIP        KICK_TAIL   VSS
     MBE  nfet_01v8      8    1     4   1  KICK_TAIL   IBIAS       VSS         VSS
     MBS  nfet_01v8      3.2  4     1   1  BOOST_PBIAS IBIAS       VSS         VSS
     MBD  pfet_01v8_lvt  2    4     1   1  BOOST_PBIAS BOOST_PBIAS VDD         VDD
-    MBT  pfet_01v8_lvt  4    4     1   1  BOOST_TAIL  BOOST_PBIAS VDD         VDD
+    MBT  pfet_01v8_lvt  6    4     2   1  BOOST_TAIL  BOOST_PBIAS VDD         VDD
     MBU  pfet_01v8_lvt  1    4     1   1  KICK        BOOST_PBIAS VDD         VDD
     MBO  pfet_01v8      6    0.5   2   1  G           KICK        VDD         VDD
     MBH  pfet_01v8      0.42 20    1   1  KICK        IBIAS       VDD         VDD
-    MBX  pfet_01v8_lvt  3    1     1   1  MIRROR      X           BOOST_TAIL  BOOST_TAIL
-    MBY  pfet_01v8_lvt  2    1     1   1  TRIP        Y           BOOST_TAIL  BOOST_TAIL
+    MBX  pfet_01v8_lvt  9    1     1   1  MIRROR      X           BOOST_TAIL  BOOST_TAIL
+    MBY  pfet_01v8_lvt  6    1     1   1  TRIP        Y           BOOST_TAIL  BOOST_TAIL
     MB0  nfet_01v8      4    2     2   1  IBST        IBST        VSS         VSS
     MB1  nfet_01v8      4    2     1   1  BVBP        IBST        VSS         VSS
     MPB  pfet_01v8_lvt  6    4     4   1  BVBP        BVBP        VDD         VDD
@@ -70,12 +70,12 @@ set capacitors {
 # and a trailing k/n takes piece k of a group folded over n rows
 set rows {
     {{MC} {MNRC MNYC MNPC} {MNR MNY MNP} {cc M1 MN4}}
-    {{cc MS MZ} {MBM MBL MBK MBE MBS} {MB0 MB1 MNC1 MNC2 MBC} {cc MN1 MN2} {MNC MNCC}}
-    {{cc MIP MIN} {MBX MBY} {cc MP1 MP2} {MPB MPT MPB2} {MBH} {res RC RCB}}
+    {{MBM MBL MBK MBE MBS} {cc MS MZ} {MB0 MB1 MNC1 MNC2 MBC} {cc MN1 MN2} {MNC MNCC}}
+    {{MBX MBY} {MBH MBU MBO MBT MBD} {res RC RCB} {cc MIP MIN} {cc MP1 MP2} {MPB MPT MPB2}}
     {{cc MPF MPZ MPD 0/2} {MCB}}
     {{cc MPF MPZ MPD 1/2}}
-    {{MPR MPS MPU} {MCU MBT MBU MBO}}
-    {{cc MCF MCZ MCD} {MCR MCS MBD}}
+    {{MPR MPS MPU} {MCU}}
+    {{cc MCF MCZ MCD} {MCR MCS}}
 }
 set ms_row 1
 
@@ -201,7 +201,7 @@ proc place_res {x name} {
     return $x
 }
 
-# a capacitor placed with its lower left corner at x, y; returns its plate terminals
+# place a capacitor with its lower left corner at x, y and return its plate terminals
 proc place_cap {x y name} {
     global capacitors unit_count
     foreach {cname w l nx ny top bottom} $capacitors {
@@ -416,17 +416,39 @@ set ms_centre [expr {([lindex $ms_units 0 1] + [lindex $ms_units end 1]) / 2}]
 array set riser_x [list VSS $ms_centre X [expr {$ms_centre - 3.0}] D [expr {$ms_centre + 3.0}]]
 set count {}
 foreach t $tracks { dict incr count [lindex $t 0] }
+proc riser_clear {net x} {
+    global riser_x
+    set rw [width_of riser_width $net 0.6]
+    foreach {other ox} [array get riser_x] {
+        if {abs($ox - $x) < ($rw + [width_of riser_width $other 0.6]) / 2 + 0.6} { return 0 }
+    }
+    return 1
+}
+
+# a net that stays below the capacitors gets its riser beside its own devices, so that its
+# straps stay short (the slew boost's inner nodes slowed by tens of fF); the others share
+# one column each at the left edge
+set below_caps [lindex $row_floor $cap_row]
+set local_risers {}
 set slot 1.0
 dict for {net n} $count {
     if {$n < 2 || [info exists riser_x($net)]} continue
     set rw [width_of riser_width $net 0.6]
+    set top [tcl::mathfunc::max {*}[lmap t $tracks {expr {[lindex $t 0] eq $net ? [lindex $t 1] : [continue]}}]]
+    if {$top < $below_caps - 2.0} {
+        set xs [lmap stub $stubs {expr {[lindex $stub 0] eq $net ? [lindex $stub 1] : [continue]}}]
+        set centre [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2}]
+        for {set step 0} {$step < 400} {incr step} {
+            set x [expr {$centre + ($step % 2 ? 1 : -1) * ($step / 2) * 0.5}]
+            if {[riser_clear $net $x]} break
+        }
+        set riser_x($net) $x
+        lappend local_risers $net
+        continue
+    }
     while 1 {
         set x [expr {$slot + $rw / 2}]
-        set clear 1
-        foreach {other ox} [array get riser_x] {
-            if {abs($ox - $x) < ($rw + [width_of riser_width $other 0.6]) / 2 + 0.6} { set clear 0 }
-        }
-        if {$clear} break
+        if {[riser_clear $net $x]} break
         set slot [expr {$slot + 0.5}]
     }
     set riser_x($net) $x
@@ -435,7 +457,9 @@ dict for {net n} $count {
 
 # capacitors right of every riser, each plate stub down to the highest strap of its net below
 set x 2.0
-foreach {net rx} [array get riser_x] { set x [expr {max($x, $rx + [width_of riser_width $net 0.6] / 2 + 2.0)}] }
+foreach {net rx} [array get riser_x] {
+    if {$net ni $local_risers} { set x [expr {max($x, $rx + [width_of riser_width $net 0.6] / 2 + 2.0)}] }
+}
 set cap_bottom [expr {[lindex $row_floor $cap_row] + 1.0}]
 foreach name $cap_order {
     lassign [place_cap $x $cap_bottom $name] x plates
