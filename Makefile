@@ -9,7 +9,7 @@ CORE_LEAVES := ccii_fvf ccii_zout boost_amp bias_mirrors
 LVS_NETLISTS := $(CORE_LEAVES:%=cells/lvs/%.spice) cells/lvs/sawlume_core.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup wire-loads netlists lvs-netlists layout check-netlists unit tt signoff pending test crossings mismatch-range clean
+.PHONY: all setup wire-loads netlists lvs-netlists layout check-netlists unit tt signoff pending test crossings mismatch-range layout-plot clean
 
 all: netlists
 
@@ -63,7 +63,7 @@ setup:
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-tt: setup
+tt: setup layout
 	signoff sim signoff/sawlume.toml func --corner tt
 
 signoff: layout
@@ -80,6 +80,10 @@ crossings: layout
 
 mismatch-range: layout
 	$(PYTHON) records/mismatch_range.py -j 4
+
+# PYTHON_EXE names the python that holds the klayout module
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot.py
 
 clean:
 	rm -rf build

@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 1320 -630 0 1 {name=lMBTs lab=VDD}
 C {devices/lab_pin.sym} 1280 -600 0 0 {name=lMBTg lab=BOOST_PBIAS}
 C {devices/lab_pin.sym} 1320 -570 0 1 {name=lMBTd lab=BOOST_TAIL}
 C {devices/lab_pin.sym} 1320 -600 0 1 {name=lMBTb lab=VDD}
-T {8 ua tail} 1360 -650 0 0 0.2 0.2 {}
+T {24 ua tail: slews trip and kick through the drawn wiring} 1360 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -600 0 0 {name=MBU L=4 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -630 0 1 {name=lMBUs lab=VDD}
 C {devices/lab_pin.sym} 1580 -600 0 0 {name=lMBUg lab=BOOST_PBIAS}
@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 1020 -380 0 1 {name=lMBXs lab=BOOST_TAIL}
 C {devices/lab_pin.sym} 980 -350 0 0 {name=lMBXg lab=X}
 C {devices/lab_pin.sym} 1020 -320 0 1 {name=lMBXd lab=MIRROR}
 C {devices/lab_pin.sym} 1020 -350 0 1 {name=lMBXb lab=BOOST_TAIL}
-T {1.5 times mby: trips 34 to 77 mv above y over corners and window} 1060 -400 0 0 0.2 0.2 {}
+T {1.5 times mby: trips 35 to 55 mv above y over corners and window} 1060 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -350 0 0 {name=MBY L=1 W=6 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -380 0 1 {name=lMBYs lab=BOOST_TAIL}
 C {devices/lab_pin.sym} 1280 -350 0 0 {name=lMBYg lab=Y}
@@ -85,7 +85,7 @@ C {devices/lab_pin.sym} 1020 -130 0 1 {name=lMBMd lab=MIRROR}
 C {devices/lab_pin.sym} 980 -100 0 0 {name=lMBMg lab=MIRROR}
 C {devices/lab_pin.sym} 1020 -70 0 1 {name=lMBMs lab=VSS}
 C {devices/lab_pin.sym} 1020 -100 0 1 {name=lMBMb lab=VSS}
-T {w/l 4 so that mbx keeps its vsd when hot} 1060 -150 0 0 0.2 0.2 {}
+T {w/l 12 so that mbx keeps its vsd when hot} 1060 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=MBL L=2 W=24 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -130 0 1 {name=lMBLd lab=TRIP}
 C {devices/lab_pin.sym} 1280 -100 0 0 {name=lMBLg lab=MIRROR}
@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 1620 -130 0 1 {name=lMBKd lab=KICK}
 C {devices/lab_pin.sym} 1580 -100 0 0 {name=lMBKg lab=TRIP}
 C {devices/lab_pin.sym} 1620 -70 0 1 {name=lMBKs lab=KICK_TAIL}
 C {devices/lab_pin.sym} 1620 -100 0 1 {name=lMBKb lab=VSS}
-T {pulls kick low past the trip} 1660 -150 0 0 0.2 0.2 {}
+T {lvt, so that kick falls early in the swing of trip} 1660 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -100 0 0 {name=MBS L=4 W=3.2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -130 0 1 {name=lMBSd lab=BOOST_PBIAS}
 C {devices/lab_pin.sym} 1880 -100 0 0 {name=lMBSg lab=IBIAS}

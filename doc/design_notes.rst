@@ -91,11 +91,13 @@ Random error at 10 uA
    ==================  ==========  =====
 
    MS and MZ went from 80 to 400 um2 each and MPF, MPZ and MPD from 216 to
-   864 um2. The mismatch row now reads 1.38 % on its fixed seeds, two standard
-   errors of a 100-sample sigma above the expected 1.21 %, so the project's
-   stretch row at 1.3 % is missed on that draw while the row at 2.6 % holds.
-   Any added device redraws every sample: the same sizes read 1.10 % before the
-   two slew-boost devices below were added.
+   864 um2. On the schematic the mismatch row then read 1.38 % on its fixed
+   seeds, two standard errors of a 100-sample sigma above the expected 1.21 %,
+   which missed the project's stretch row at 1.3 % on that draw. Any change
+   of the device list redraws every sample: the same sizes read 1.10 % before
+   the two slew-boost devices below were added, and the extracted core, whose
+   fingers are separate devices, reads 1.28 % (``signoff run
+   signoff/sawlume.toml``).
 
 Slew boost after the resize
    The larger G (7.2 pF of MIM beside 800 um2 of MS and MZ gate) let X reach
@@ -134,12 +136,13 @@ Fastest photocurrent edge
    gained 30 mV or less, because each one's current was limited by the
    other. MBE went to 32/1 and MBO to 12/0.5 together, which holds X to
    0.863 V there. The boost still fires in bursts, so Iz overshoots the
-   photocurrent during a direct step (655 to 720 uA at tt, ss and ff on the
-   first resize with 100 ns edges).
+   photocurrent during a step to 500 uA (644 to 886 uA at tt, ss and ff in
+   ``signoff run signoff/sawlume.toml``, extracted core, 100 ns edges).
 
 X with IBIAS late
    With MBO held off, nothing pulls X down before IBIAS arrives, and the late
-   run of the startup bench shows X at 9.7 to 16 V until IBIAS flows (the
+   run of the startup bench shows X at 9.2 to 14.2 V at tt, ss and ff until IBIAS flows
+   (``signoff run signoff/sawlume.toml``, extracted core; the
    bench's photodiode is a current source and the kit's junctions in ngspice
    do not clamp X), against 0.56 V on the first cut, where MBO pulled G up
    with its control nodes floating. On silicon the photodiode's own junction
@@ -156,6 +159,24 @@ Operating window
    19 uA (``signoff sim records/crossings.toml headroom --corner
    sf_1v98_85c``), against 3.5 mV with Y at 0.45 V, so the window's top was
    brought to Y = 0.45 V.
+
+Slew boost slowed by the drawn wiring
+   On the first extraction of the drawn core every peak of V(X) in the function
+   bench read 1.47 to 1.81 V (``signoff run signoff/sawlume.toml``, extracted
+   core), against 0.76 to 0.86 V on the schematic. The comparator's inner nets
+   carried 58 to 130 fF of wiring (TRIP 62, KICK 130, MIRROR 58 fF), against the
+   5 to 6 fF of the wire-load estimate, because its devices sat in three rows
+   and every strap ran out to a riser column at the cell's left edge. The 8 uA
+   tail then took about 30 ns to lift TRIP and KICK through their swings, and X
+   rose past 1.4 V before MBO conducted. Three changes were kept. The slew-boost
+   devices sit together in rows 1 and 2 above and below each other, and a net
+   that stays below the capacitors gets its riser beside its own devices
+   (TRIP 17, KICK 18, MIRROR 29 fF). The tail went to 24 uA (MBT 12/4) with the
+   pair and mirror three times wider (MBX 9/1, MBY 6/1, MBM and MBL 24/2), which
+   keeps the trip. MBK is nfet_01v8_lvt, so that KICK starts to fall at a lower
+   TRIP. With the first two changes alone the worst peak was 0.99 V, and with
+   all three 0.81 V over the corners, supply, temperature and window ends
+   (``x_excursion_window`` on the extracted core).
 
 ccii_zout and boost_amp
 -----------------------

@@ -161,11 +161,13 @@ tt, ss and ff corners unless the row says otherwise.
        in sign-off saw it.
      - serious
      - MS and MZ went to 400 um2 and MPF, MPZ and MPD to 864 um2 each. The
-       sigma reads 1.38 % over 100 samples (1.21 % expected from the split by
-       source). The datasheet gives the random error as an offset current and
-       a gain error, which a two-point trim removes.
+       sigma reads 1.38 % over 100 samples on the schematic and 1.28 % on the
+       extracted core (1.21 % expected from the split by source). The random
+       error is given as an offset current and a gain error, which a
+       two-point trim removes.
      - ``mismatch`` (project row ``random_error``, at most 2.6 %, and the
-       stretch row ``random_error_stretch`` at 1.3 %, missed at 1.38 %),
+       stretch row ``random_error_stretch`` at 1.3 %, met at 1.28 % on the
+       extracted core),
        ``make mismatch-range`` (record in doc/mismatch_range.rst)
    * - FC-2
      - At ff, 1.98 V, 85 C MS and MZ were just in triode at 500 uA, the G
@@ -229,7 +231,7 @@ tt, ss and ff corners unless the row says otherwise.
      - minor
      - MBE, gated by IBIAS, sits in series under the comparator's pull-down,
        and the keeper MBH holds KICK high without IBIAS, so MBO stays off.
-       X now rises until IBIAS flows (9.7 to 16 V in ngspice, whose bench
+       X now rises until IBIAS flows (9.2 to 14.2 V on the extracted core in ngspice, whose bench
        photodiode has no junction), so the datasheet requires IBIAS before
        the laser is lit.
      - ``startup`` (the late run, ``startup_mismatch_late`` over 30
@@ -254,9 +256,10 @@ tt, ss and ff corners unless the row says otherwise.
    * - FC-11
      - During a direct 10 to 500 uA step the boost fires in bursts, so Iz
        overshoots the photocurrent (655 to 808 uA at tt, ss and ff with
-       100 and 70 ns edges).
+       100 and 70 ns edges on the resized schematic, 644 to 886 uA with
+       100 ns edges on the extracted core).
      - minor
-     - Not fixed. Every settled row holds at the fastest stated edge (70 ns),
+     - Not fixed. Every settled row holds at the fastest stated edge (100 ns),
        and the overshoot lasts some tens of ns. A boost proportional to
        X - Y past a dead band would follow the edge, and the datasheet states
        the overshoot.
@@ -283,7 +286,8 @@ tt, ss and ff corners unless the row says otherwise.
        sigma has a 13 % standard error.
      - serious
      - The random-error row takes 100 samples and is held at 2.6 %, far
-       above the 1.38 % it reads.
+       above what it reads (1.38 % on the schematic, 1.28 % on the
+       extracted core, whose devices draw new samples).
      - ``mismatch`` on the extracted core
    * - LR-4
      - The loop margins can only be taken on the leaf schematics, because
@@ -328,7 +332,9 @@ tt, ss and ff corners unless the row says otherwise.
      - MS and MZ in triode when hot make Iz follow Vds(MZ) - Vds(MS), so the
        boost_amp offset weighs twice as much at 85 C. The sigma of the gain
        error over mismatch grows from 0.23 % at 27 C to 0.41 % at 85 C, and
-       a trim at 27 C moves by 0.19 % sigma at 85 C.
+       a trim at 27 C moves by 0.19 % sigma at 85 C (20 samples on the
+       schematic; 0.17 %, 0.32 % and 0.16 % over 30 samples on the extracted
+       core in ``make mismatch-range``).
      - minor
      - Not fixed. No row of the specification covers it, and every sample's
        untrimmed error at 500 uA stays far inside 1 %. The datasheet gives

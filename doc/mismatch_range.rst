@@ -3,7 +3,7 @@ Random error over the range
 
 Written by ``records/mismatch_range.py`` (``make mismatch-range``); do not
 edit. The mismatch_range bench ran at tt over 30 fixed-seed mismatch samples
-at 27 and 85 C, with Z held at 0.85 V, on the schematic of the core. Each
+at 27 and 85 C, with Z held at 0.85 V, on the capacitance-only extraction of the drawn layout of the core. Each
 sample's two-point fit takes its Iz at 10 and 500 uA, and every figure is
 untrimmed unless it says so. The same seeds draw the same devices at both
 temperatures, so the last rows give how far each sample's fit moves when
@@ -11,8 +11,8 @@ trimmed at 27 C and used at 85 C.
 
 Commands::
 
-   signoff sim signoff/sawlume.toml mismatch_range --corner tt --at temp=27 --samples 30 -j 6 --out build/mismatch_range/27c
-   signoff sim signoff/sawlume.toml mismatch_range --corner tt --at temp=85 --samples 30 -j 6 --out build/mismatch_range/85c
+   signoff sim signoff/sawlume.toml mismatch_range --corner tt --at temp=27 --samples 30 -j 4 --out build/mismatch_range/27c
+   signoff sim signoff/sawlume.toml mismatch_range --corner tt --at temp=85 --samples 30 -j 4 --out build/mismatch_range/85c
 
 .. list-table::
    :header-rows: 1
@@ -25,49 +25,49 @@ Commands::
      - Sigma, 85 C
    * - Iz/Ix - 1 at 10 uA
      - %
-     - -0.13
-     - 1.56
-     - -0.11
-     - 1.39
+     - -0.252
+     - 1.15
+     - -0.217
+     - 1.02
    * - Iz/Ix - 1 at 100 uA
      - %
-     - -0.0294
-     - 0.311
-     - -0.0253
-     - 0.278
+     - -0.0696
+     - 0.23
+     - -0.0605
+     - 0.203
    * - Iz/Ix - 1 at 500 uA
      - %
-     - -0.0175
-     - 0.241
-     - -0.015
-     - 0.411
+     - -0.0335
+     - 0.175
+     - -0.0271
+     - 0.317
    * - offset current of the two-point fit (10 and 500 uA)
      - nA
-     - -11.7
-     - 146
-     - -9.83
-     - 130
+     - -22.6
+     - 113
+     - -19.6
+     - 107
    * - gain error of the two-point fit
      - %
-     - -0.0151
-     - 0.226
-     - -0.0131
-     - 0.407
+     - -0.029
+     - 0.171
+     - -0.0232
+     - 0.322
    * - error left at 100 uA after the two-point trim
      - %
-     - -0.00242
-     - 0.154
-     - -0.00129
-     - 0.313
+     - -0.0179
+     - 0.14
+     - -0.017
+     - 0.271
    * - change of the offset current from 27 to 85 C
      - nA
-     - 1.83
-     - 28.3
+     - 2.94
+     - 18.9
      -
      -
    * - change of the gain error from 27 to 85 C
      - %
-     - 0.00205
-     - 0.192
+     - 0.00582
+     - 0.161
      -
      -

@@ -2,7 +2,6 @@
 doc/crossings.rst from what signoff sim leaves in each run folder."""
 
 import argparse
-import csv
 import subprocess
 import sys
 import tomllib
@@ -35,25 +34,23 @@ def abouts():
     return found
 
 
-def statuses(table):
-    """{row about: status} from signoff's table.md, read as it stands."""
+def table_rows(table):
+    """{row about: (worst, unit, status)} from signoff's table.md, read as it stands."""
     found = {}
     for line in table.read_text().splitlines()[2:]:
         cells = [cell.strip() for cell in line.strip().strip("|").split(" | ")]
-        if len(cells) >= 8:
-            found[cells[0].replace("\\|", "|")] = cells[-1]
+        if len(cells) != 8:
+            raise SystemExit(f"crossings: {table}: unparsed line {line!r}")
+        found[cells[0].replace("\\|", "|")] = (cells[2], cells[3], cells[7])
     return found
 
 
 def collect(spec, about):
-    values = spec / "values.csv"
     table = spec / "table.md"
-    if not values.exists() or not table.exists():
+    if not table.exists():
         return None
-    status = statuses(table)
-    with values.open() as handle:
-        rows = {row["row"]: row for row in csv.DictReader(handle)}
-    return {name: (row, status.get(about.get(name, name), "status not read")) for name, row in rows.items()}
+    rows = table_rows(table)
+    return {name: rows[text] for name, text in about.items() if text in rows}
 
 
 def describe(corner):
@@ -69,11 +66,15 @@ def write(results, names, command):
         "=========",
         "",
         "Written by ``records/crossings.py`` from the run below; do not edit. Each",
-        "cell is the figure that ``signoff sim`` printed for the row at that",
-        "crossing, followed by signoff's own status for it, which names the",
-        "netlist (schematic or extracted layout). A row with no figure had no",
-        "result at that crossing, and the run's log in build/crossings names the",
-        "cause. Mismatch rows are left out (``--samples 0``).",
+        "cell is the worst figure that ``signoff sim`` gave for the row at that",
+        "crossing, over the supply, temperature and window points of the row's",
+        "own ``at`` (which take the place of the crossing's supply and",
+        "temperature), followed by signoff's own status for it. Decks that",
+        "include the core simulate its extracted layout beside the buffer's",
+        "schematic, which is why that status reads \"on the schematic\". A row",
+        "with no figure had no result at that crossing, and the run's log in",
+        "build/crossings names the cause. Mismatch rows are left out",
+        "(``--samples 0``).",
         "",
         "Command::",
         "",
@@ -93,21 +94,23 @@ def write(results, names, command):
             if found is None or name not in found:
                 lines.append("     - no result")
                 continue
-            row, status = found[name]
-            lines.append(f"     - {float(row['value']):.4g} {row['unit']}, {status}")
+            worst, unit, status = found[name]
+            lines.append(f"     - {worst} {unit}, {status}" if worst else f"     - {status}")
     Path("doc/crossings.rst").write_text("\n".join(lines) + "\n")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-j", type=int, default=2, help="cores for each signoff sim")
+    parser.add_argument("--reuse", action="store_true", help="read the last run's folders again")
     args = parser.parse_args(argv)
 
     OUT.mkdir(parents=True, exist_ok=True)
     about = abouts()
     results, names = [], []
     for corner in corners():
-        found = collect(run(corner["name"], args.j), about)
+        spec = OUT / corner["name"] / "spec" if args.reuse else run(corner["name"], args.j)
+        found = collect(spec, about)
         results.append({**corner, "found": found})
         if found is not None:
             names += [name for name in found if name not in names]

@@ -25,7 +25,7 @@ resistance is multiplied by the stage's gain.
             ▼
  Z ◄────── ccii_zout    MZ (gate G, drain D), MC cascode (source D, drain Z, gate VC)
  │         boost_amp    lvt PMOS pair on X and D, folded, drives VC so that V(D) = V(X)
- ├── RL (res_high_po, 520 Ohm) ── VREF
+ ├── RL (res_high_po, 505 Ohm) ── VREF
  └──► buffer            lvt NMOS pair, two stages, Miller RC ──► OUT ── 2 pF
 ```
 
@@ -36,53 +36,93 @@ measured entering X.
 
 Only Ibf charges the compensation network at G, which on its own would let a laser turn-on
 step (10 to 500 uA in 100 ns) throw X far above its bias. A slew boost in `ccii_fvf` compares X
-with Y (a ratioed lvt PMOS pair on an 8 uA tail) and, once X is about 0.1 V above Y, turns on a
-PMOS that charges G from the supply. With X at Y it is off and leaks far below a picoampere.
+with Y (a 1.5 to 1 lvt PMOS pair on a 24 uA tail) and, once X is 35 to 55 mV above Y, pulls
+KICK low so that MBO charges G from the supply. With X at Y it is off and passes well under a
+picoampere into G. MBE, in series with the comparator's pull-down and gated by IBIAS, and a
+keeper on KICK hold MBO off while IBIAS is absent.
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | -40 to 85 C |
+| Y | 0.43 to 0.45 V, from 10 kOhm |
+| IBIAS | 18 to 22 uA, from 10 MOhm and 1 pF |
+| Photocurrent | 10 to 500 uA, edges of 100 ns or slower |
+| Z load | res_high_po W 1.41 um, L 1.0 um (about 505 Ohm) to a reference near 1.0 V |
+| OUT load | 2 pF |
+
+IBIAS must flow before the photodiode is lit. With photocurrent and no IBIAS nothing sinks X,
+which in ngspice rises to 9 to 14 V (the bench's photodiode has no junction) and on silicon
+to the photodiode's own forward voltage above VDD.
 
 ## Results
 
-Every figure below is from `signoff run signoff/sawlume.toml` on the schematic netlists (kit
-devices with junction areas and estimated wire loads), at tt (1.8 V, 27 C), ss (1.62 V, -40 C,
-resistors and capacitors high) and ff (1.98 V, 85 C, low). No layout is drawn yet, so no figure
-comes from an extracted layout, and no model is built yet. Errors are untrimmed.
+Every figure below is from one `signoff run signoff/sawlume.toml` at tt (1.8 V, 27 C), ss
+(1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). In every deck that
+includes `sawlume_core` the core is its capacitance-only extraction of the drawn layout
+(`make layout`), and the buffer, which is not drawn, is its schematic. For that reason
+signoff's own status says "met on the schematic" for those rows. Benches that wire the leaf
+cells themselves (the three loop gains, headroom and the boost trip) run on the leaf
+schematics. Errors are untrimmed. No model is built yet.
 
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| Transfer error, Ix 10 to 500 uA, Z 0.7 to 1.0 V (%) | <= 1.0 | 0.019 | 0.015 | 0.032 |
-| Vx - Vy offset sigma, 30 mismatch samples, Ix = 100 uA (mV) | <= 1.5 | 0.77 | | |
-| Rz at Ix = 100 uA, least over Z (MOhm) | >= 3 | 150 | 90 | 130 |
-| Rz over the baseline's (x) | >= 10 | 1092 | | |
-| Current-gain bandwidth at Ix = 10 uA (MHz) | >= 5 | 11.6 | 11.3 | 12.1 |
-| FVF loop phase margin, least of six currents (deg) | >= 55 | 80.0 | 73.2 | 74.0 |
-| Gain-boost loop phase margin (deg) | >= 55 | 75.2 | 75.9 | 74.7 |
-| Buffer phase margin on 2 pF (deg) | >= 55 | 74.3 | 86.1 | 64.9 |
-| Supply current at Ix = 0 (mA) | <= 0.6 | 0.228 | | |
-| Function, settled error in the stepped transient (%) | <= 1.0 | 0.019 | 0.013 | 0.031 |
-| Start-up, ramp end to Iz within 1% (us) | <= 20 | 0.16 | 0.15 | 0.14 |
-| Buffer output against Z, settled (mV) | <= 3 | 0.049 | 0.046 | 0.061 |
-| Peak V(X), direct 10 to 500 uA step (V) | <= 0.9 | 0.72 | 0.69 | 0.74 |
-| Slew-boost trip, X above Y (mV) | >= 25 | 120 | 100 | 134 |
-| Least headroom margin (mV) | >= 0 | 65 | 96 | 2 |
+| Row | Limit | Netlist | tt | ss | ff |
+|---|---|---|---|---|---|
+| Transfer error, Ix 10 to 500 uA, Z 0.7 to 1.0 V (%) | <= 1.0 | extracted core | 0.027 | 0.017 | 0.044 |
+| Vx - Vy offset sigma, 30 mismatch samples, Ix = 100 uA (mV) | <= 1.5 | extracted core | 0.42 | | |
+| Rz at Ix = 100 uA, least over Z (MOhm) | >= 3 | extracted core | 94.5 | 88.0 | 78.6 |
+| Rz over the baseline's (x) | >= 10 | extracted core | 379 | | |
+| Current-gain bandwidth at Ix = 10 uA (MHz) | >= 5 | extracted core | 6.80 | 6.98 | 6.86 |
+| FVF loop phase margin, least of six currents (deg) | >= 55 | leaf schematics | 70.7 | 69.8 | 66.9 |
+| Gain-boost loop phase margin (deg) | >= 55 | leaf schematics | 74.5 | 75.2 | 73.8 |
+| Buffer phase margin on 2 pF (deg) | >= 55 | extracted core | 88.5 | 97.3 | 78.0 |
+| Supply current at Ix = 0 (mA) | <= 0.6 | extracted core | 0.244 | | |
+| Function, settled error in the stepped transient (%) | <= 1.0 | extracted core | 0.027 | 0.017 | 0.044 |
+| Start-up, ramp end to Iz within 1% (us) | <= 20 | extracted core | 0.21 | 0.20 | 0.20 |
+| Model agreement (%) | <= 0.3 | | not built | | |
 
-The Vx - Vy offset also has a systematic part of -2.4 mV (the mean of the mismatch run, from
-the different Vds of M1 and MN4), and the Y pin input current has a mean of -66 nA and a
-sigma of 241 nA over the same samples. The Z output resistance is set by the PMOS cascode that
-supplies Ibz. The super-cascode side alone reads 1.35 to 1.56 GOhm over the corners in the
-block bench `benches/blocks/zout.sp`, where Ibz is an ideal source. The baseline is the plain
-class-A FVF CCII with the same FVF devices, a simple-mirror Z output and simple PMOS sources
-(`cells/ccii_base`), run on the same bench and bias. Its Rz is 0.14 MOhm at tt.
+The stretch rows read Rz of 94.5 MOhm (goal 20) and a transfer error of 0.027 % (goal 0.3) at
+tt. The project's own rows, from the same run:
 
-The last four rows are the project's own, beside the specification's. Two more hold OUT
-within 3 mV of Z at the end of both power-up runs (0.003 to 0.017 mV), so that a buffer
-latched at a rail fails. With IBIAS 5 us late, V(X) peaks at 0.56, 0.60 and 0.53 V (tt, ss, ff)
-after the photodiode lights, and Iz settles 6.3 us after the ramp's end. Rows and parts that are not met or not built yet are listed in
-`signoff/pending`, which CI prints.
+| Row | Limit | Netlist | Worst |
+|---|---|---|---|
+| Random error at 10 uA, sigma of 100 samples, tt (%) | <= 2.6 (stretch 1.3) | extracted core | 1.28 |
+| Buffer offset, 3 sigma of 100 samples, tt (mV) | <= 3 | buffer schematic | 1.97 |
+| DC copy on the rz bench, Z at 0.85 V (%) | <= 1.0 | both | 0.0030 |
+| Super-cascode side's own Rz (MOhm) | >= 300 | leaf schematics | 2405 |
+| Buffer output against Z, settled, and its ripple (mV) | <= 3 | extracted core | 0.12 |
+| Iz ripple on the settled plateaus (%) | <= 1.0 | extracted core | 5.4e-6 |
+| Peak V(X), direct 10 to 500 uA steps, corners (V) | <= 0.9 | extracted core | 0.78 |
+| Peak V(X), also at the supply, temperature and window ends (V) | <= 0.9 | extracted core | 0.81 |
+| Start-up over 30 samples, settled to its own level (us) | <= 20 | extracted core | 0.21 |
+| Start-up with IBIAS 5 us late, 30 samples (us) | <= 20 | extracted core | 7.01 |
+| OUT against Z after power-up, 30 samples, both runs (mV) | <= 3 | extracted core | 1.91 |
+| Least headroom margin, supply and temperature crossings (mV) | >= 0 | leaf schematics | 20.9 |
+| Least headroom margin, also at the window ends (mV) | >= 0 | leaf schematics | 14.9 |
+| FVF loop gain at 500 uA, where MS and MZ may be in triode (dB) | >= 40 | leaf schematics | 49.8 |
+| Slew-boost trip, X above Y, crossings and window ends (mV) | >= 25 | leaf schematics | 35.3 |
+| Slew-boost current into G with X at Y, also over 30 samples (nA) | <= 10 | leaf schematics | 2.2e-5 |
+
+Over the 30 offset samples the Vx - Vy offset has a mean of -2.0 mV (the different Vds of M1
+and MN4) and the Y pin current a mean of -58 nA and a sigma of 154 nA. With IBIAS 5 us late,
+Iz settles 7.0 to 7.1 us after the ramp's end. The random error over the range, as an offset
+current and a gain error with what a two-point trim leaves, is recorded in
+`doc/mismatch_range.rst` (`make mismatch-range`), and the benches at ten crossings of process,
+supply, temperature and passives in `doc/crossings.rst` (`make crossings`). Rows and parts
+that are not met or not built yet are listed in `signoff/pending`, which CI prints.
+
+During a direct 10 to 500 uA step the slew boost fires in bursts, so Iz overshoots the
+photocurrent for some tens of nanoseconds (peaks of 644 to 886 uA against 500 uA at tt, ss and
+ff in the function bench of the same run, extracted core, 100 ns edges). Every settled figure
+holds.
 
 ## Cells
 
 Leaf cells are xschem schematics in `cells/`, each with its symbol and the SPICE netlist that
-`make netlists` generates from it. `sawlume_core.spice` and `sawlume.spice` are written by
-hand.
+`make netlists` generates from it. `make lvs-netlists` writes the same leaves without their
+wire-load capacitors into `cells/lvs/`, and with them the core's LVS netlist
+`cells/lvs/sawlume_core.spice`. `sawlume_core.spice` and `sawlume.spice` are written by hand.
 
 | Cell | Ports | Contents |
 |---|---|---|
@@ -91,7 +131,7 @@ hand.
 | `boost_amp` | INP INN OUT IB VDD VSS | folded gain stage with capacitor at VC |
 | `bias_mirrors` | IBIAS G D4 Z Y IBST IBUF VDD VSS | NMOS reference, PMOS low-voltage cascode sources, Y sink |
 | `buffer` | IN FB OUT IB VDD VSS | two-stage Miller unity-gain buffer |
-| `sawlume_core` | VDD VSS IBIAS X Y Z IBUF | the four cells above |
+| `sawlume_core` | VDD VSS IBIAS X Y Z IBUF | the four cells above, drawn |
 | `sawlume` | VDD VSS IBIAS X Y Z OUT | core and buffer |
 | `ccii_base` | VDD VSS IBIAS X Y Z | baseline for the Rz comparison |
 
@@ -99,52 +139,91 @@ GS (the MS gate) and FB (the buffer's inverting input) are tied to G and OUT one
 that the loop-gain benches can break those loops. Each leaf schematic carries its estimated
 wire loads as ideal capacitors, one a net, set by `cells/wire_loads.py` (2 fF plus 1 fF a
 device terminal, plus 10 fF on a port). They are marked `lvs_ignore`, so a netlist written for
-LVS leaves them out.
+LVS leaves them out. The drawn core showed that the estimate is far low for nets that run
+between rows (see the design notes).
+
+## Layout
+
+`layout/sawlume_core.tcl` draws `sawlume_core` in Magic as one flat cell (`make layout` writes
+`build/layout/sawlume_core.gds`, which is never committed). The devices are the kit's own
+generators, placed from a device table and a row floorplan at the top of the script, and the
+script draws their straps and risers itself. The cell is 191.7 by 172.8 um in seven rows, and
+signoff gives 35,183 um2 for `sawlume_core.area_um2`. MS and MZ form one row of sixteen
+one-finger units (ABBA order) with a dummy at each end, their sources returned to VSS at the
+array's centre through a 2 um strap, and boost_amp takes X and D from the MS and MZ drain
+straps at the centre. MPF, MPZ and MPD are interleaved in one array folded over two rows, their
+cascodes in a second, M1 and MN4 are a common-centroid pair, and the boost_amp pair, folding
+sinks and loads are matched the same way. The MIM capacitors sit over the PMOS arrays. Every
+port is labelled on metal in the top cell. `signoff/core.toml` holds the core alone to zero
+DRC errors (KLayout and Magic), an LVS match against `cells/lvs/sawlume_core.spice`, and its
+DC copy at 100 uA (`benches/core_dc.sp`, at most 1 %). `make layout-plot` redraws
+`doc/sawlume_core.png` from the built GDS.
+
+![drawn core](doc/sawlume_core.png)
 
 ## Benches
 
 Benches are plain ngspice decks in `benches/` and run through `signoff`, which supplies the
-models, corner and seed. Measurements that a deck cannot make are Python in `measure/`, with
-their tests in `tests/`. `benches/blocks/` holds the block benches used while sizing each
-cell; they are not part of sign-off.
+models, corner, seed and the parameters `y_bias` and `i_bias` of the operating window. Measurements
+that a deck cannot make are Python in `measure/`, with their tests in `tests/`.
+`benches/blocks/` holds the block benches used while sizing each cell; they are not part of
+sign-off.
 
 | Bench | What it does |
 |---|---|
 | `xfer` | DC at six currents and three Z voltages, Z held by setting VREF from a twin of the load, at reltol 1e-5 and again at 1e-6 |
 | `offset` | V(X) - V(Y) at the pins, one mismatch sample a run |
-| `rz` | AC current into Z held at 0.7, 0.85 and 1.0 V, sawlume and baseline side by side |
-| `bw` | AC photocurrent to Z current at 10 uA |
+| `rz` | DC copy at Z = 0.85 V, then the real part of the AC admittance into Z held at 0.7, 0.85 and 1.0 V, for sawlume, a leaf-wired twin with an ammeter on the Ibz cascode (the super-cascode side apart), and the baseline |
+| `bw` | AC photocurrent to Z current at 10 uA, with the low-frequency gain held within 1 % of one |
 | `pm_fvf`, `pm_boost`, `pm_buf` | double injection (Tian) at the MS gate, at VC and in the buffer feedback wire, at six currents |
 | `idd` | supply current averaged from 20 to 30 us after power-up, photodiode dark |
-| `func` | photocurrent stepped 10, 50, 200, 500, 100, 10, then straight to 500 and back to 10 uA, 100 ns edges |
-| `startup` | supply ramp over 10 us, photodiode lit at its end, a second circuit with IBIAS 5 us late |
-| `headroom` | saturation margins of the headroom table at Ix of 0, 10 and 500 uA and Z of 0.7 and 1.0 V |
-| `boost_trip` | X swept against Y on ccii_fvf with its bias, the X - Y at which the slew boost sources 100 nA into G |
+| `func` | photocurrent stepped 10, 50, 200, 500, 100, 10, then straight to 500 and back to 10 uA, 100 ns edges; settled error, ripple and peak V(X) |
+| `startup` | supply ramp over 10 us, photodiode lit at its end, a second circuit with IBIAS 5 us late; settling to Ix and to its own level, ripple, OUT - Z, Ix against the lit current |
+| `headroom` | leaf-wired; saturation margin of every matched device at Ix of 0, 10 and 500 uA and Z of 0.7 and 1.0 V, and the FVF loop gain at 500 uA |
+| `boost_trip` | leaf-wired; X swept against Y, the X - Y at which the slew boost sources 100 nA into G and its current with X at Y |
+| `mismatch` | DC at 10 uA with Z at 0.85 V, signed Iz/Ix - 1, one mismatch sample a run |
+| `mismatch_range` | DC at 10, 100 and 500 uA, each sample's two-point fit; run by `make mismatch-range` only |
+| `buffer_offset` | the buffer alone on 2 pF, OUT - IN, one mismatch sample a run |
+| `core_dc` | the core alone, DC copy at 100 uA (in `signoff/core.toml`) |
 
-`tests/test_decks.py` runs the Rz drive on known resistors and the double-injection sweep of
-the loop-gain benches on a two-pole loop whose phase margin is known, both in ngspice.
+`tests/test_decks.py` runs the Rz drive on known resistors, and the double-injection sweep on
+a two-pole loop whose phase margin is known and on the same loop with its injection reversed,
+which the reader must refuse, all in ngspice.
 
-The planted fault `tests/faults/buffer_inputs_swapped.patch` wires the buffer with its inputs
-swapped; `signoff run` applies it to a copy and requires the start-up buffer row to fail.
+Three faults are planted by `signoff run`, each a patch applied to a copy:
+`tests/faults/buffer_inputs_swapped.patch` wires the buffer with its inputs swapped and must
+fail `startup_buffer`, `tests/faults/zout_cascode_gate_vss.patch` ties the MC gate to VSS and
+must fail `rz_copy`, and `tests/faults/layout_mz_drain_on_x.patch` straps the MZ drains of the
+drawn array to X and must fail the core's LVS.
+
+## Records
+
+Runs too long for CI are make targets whose results are committed with their generators in
+`records/`: `make crossings` runs the benches at ten crossings of process, supply,
+temperature and passives (`records/crossings.toml`) and writes `doc/crossings.rst`, failures
+too, and `make mismatch-range` runs `mismatch_range` over 30 samples at 27 and 85 C and writes
+`doc/mismatch_range.rst`.
 
 ## Use
 
 The sign-off tool `signoff` is needed; it is installed on the project's machines together
-with ngspice, xschem and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line is
-`SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the run ends with
-`SIGNOFF OPEN`.
+with ngspice, xschem, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. Only a run
+whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the
+run ends with `SIGNOFF OPEN`.
 
 The whole circuit at the typical corner (the function bench):
 
     make tt
 
 Every test: the netlists regenerated and compared with the committed ones, the measurement
-tests, the pending list, and `signoff run` on every configuration in `signoff/`:
+tests, the pending list, the core drawn, and `signoff run` on every configuration in
+`signoff/`:
 
     make test
 
 Both install the Python packages in `requirements.txt` first. `.ci/run` installs the Debian
-packages as well and then calls `make test`.
+packages as well and then calls `make test`. Sawlume has no logic, so it has no logic bench,
+reset test or OpenROAD flow.
 
 Design decisions and failures met on the way are in `doc/design_notes.rst`, and the review of
-the plan in `doc/design_review.rst`.
+the plan and of the design in `doc/design_review.rst`.
