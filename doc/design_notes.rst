@@ -395,7 +395,9 @@ Source returns and sense paths of MS and MZ
    so the drops were worked out from the drawn straps, with met2 at
    0.125 ohm/sq and via2 at 3.41 ohm a cut (Magic's typical values), and the
    currents, gm and gds of an operating point of the schematic core at
-   Ix = 500 uA (520 uA in each of MS and MZ).
+   Ix = 500 uA (520 uA in each of MS and MZ). They were taken before the
+   slew-boost devices moved to the left end of rows 1 and 2, which shifted the
+   MS and MZ array with its straps and risers as one piece.
 
    =====================================================  ============
    Path                                                   Drop (uV)
