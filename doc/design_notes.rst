@@ -56,10 +56,12 @@ G floor at fast and hot
 
 MS and MZ in triode at 500 uA
    At W/L 16 the Vdsat of MS and MZ exceeds V(X) at 500 uA when hot (-109 mV
-   at tt, 85 C, with Y at 0.43 V and IBIAS at 22 uA). The gain-boost loop
+   at tt, 85 C, with Y at 0.43 V and IBIAS at 22 uA, in ``signoff sim
+   signoff/sawlume.toml headroom`` on the leaf schematics). The gain-boost loop
    keeps Vds(MZ) equal to Vds(MS), and the FVF loop gain at 1 kHz stays at
-   48 dB or more there (``headroom_fvf_loop`` in ``signoff run``, at least
-   40 dB), so this is kept by design. The headroom bench judges MS and MZ at
+   49.8 dB or more there (``headroom_fvf_loop`` in ``signoff run
+   signoff/sawlume.toml``, leaf schematics, at least 40 dB), so this is kept
+   by design. The headroom bench judges MS and MZ at
    0 and 10 uA only.
 
 FVF margin with the wider M1
@@ -67,8 +69,9 @@ FVF margin with the wider M1
    500 uA with M1 at 240/1 and MS at 60/3, because M1's gm barely grows with W
    in weak inversion while the capacitance at X does. A larger D4 bypass (40 by
    40 um) gave one degree. RC went from 3.1 to 2.2 um of length and CC from 55
-   to 60 um square, which gives 67.0 degrees at ff and 69.8 at ss on the final
-   sizes. A smaller CC that relied on the MS and MZ gates lost margin (55.5
+   to 60 um square, which gives 66.9 degrees at ff and 69.8 at ss on the final
+   sizes (``pm_fvf`` in ``signoff run signoff/sawlume.toml``, leaf
+   schematics). A smaller CC that relied on the MS and MZ gates lost margin (55.5
    degrees at ff with CC at 45 by 45 um), although it raised the bandwidth.
 
 Random error at 10 uA
@@ -119,13 +122,15 @@ Comparator mirror in triode when hot
    of the pair was lost, and MBO sourced 0.14 to 2.4 uA into G with X below Y,
    which adds to Iz one for one. MBM and MBL went to 8/2, which raised the trip
    to 60 to 110 mV, too late for a fast edge when hot, so MBX went to W = 3
-   (ratio 1.5). The trip now reads 35.5 to 59.7 mV over the corners, supply,
-   temperature and window ends, and the boost's current into G with X at Y
-   at most 2.5e-5 nA (``boost_trip``, ``boost_leak``,
-   ``boost_leak_mismatch``), and the same xfer point reads 0.084 %.
+   (ratio 1.5), and the same xfer point read 0.084 % on the schematic. After
+   the changes of the entry on the drawn wiring below, the trip reads 35.3 to
+   55.0 mV over the corners, supply, temperature and window ends, and the
+   boost's current into G with X at Y at most 2.2e-5 nA (``boost_trip``,
+   ``boost_leak`` and ``boost_leak_mismatch`` in ``signoff run
+   signoff/sawlume.toml``, leaf schematics).
 
 Fastest photocurrent edge
-   A study deck stepping straight from 10 to 500 uA and back with edges of
+   A study deck on the schematic stepping straight from 10 to 500 uA and back with edges of
    100, 70, 50, 30 and 10 ns kept X below 0.9 V at tt, ss and ff down to 70 ns
    (0.81, 0.84 and 0.82 V), but at ss, 1.62 V, 85 C a 70 ns edge took X to
    0.93 V and, at the window's ends, to 0.97 V (``signoff sim
@@ -134,8 +139,8 @@ Fastest photocurrent edge
    100 ns X reached 0.92 V at ss, 1.62 V, 85 C with IBIAS at 18 uA and Y at
    0.46 V (``x_excursion_window``). A wider MBO (W = 12 and 16) or MBE alone
    gained 30 mV or less, because each one's current was limited by the
-   other. MBE went to 32/1 and MBO to 12/0.5 together, which holds X to
-   0.863 V there. The boost still fires in bursts, so Iz overshoots the
+   other. MBE went to 32/1 and MBO to 12/0.5 together, which held X to
+   0.863 V there on the schematic. The boost still fires in bursts, so Iz overshoots the
    photocurrent during a step to 500 uA (644 to 886 uA at tt, ss and ff in
    ``signoff run signoff/sawlume.toml``, extracted core, 100 ns edges).
 
@@ -235,8 +240,8 @@ Ibf cascode at ss, 1.62 V, 85 C
    With MS at 80/5, G reaches 1.10 V at 500 uA there, and MCF read -48.5 mV
    (``signoff sim signoff/sawlume.toml headroom --corner ss --at vdd=1.62
    --at temp=85``). MCF, MCZ and MCD went to 120/3 and the cascode-bias
-   resistor RCB from 70 to 44 um, which raises VBC by about 80 mV. MCF now
-   reads 67 mV and MPF 70 mV at their worst.
+   resistor RCB from 70 to 44 um, which raises VBC by about 80 mV. MCF then
+   read 67 mV and MPF 70 mV at their worst in the same bench (schematic).
 
 buffer
 ------
@@ -266,7 +271,8 @@ Buffer offset over mismatch
    128/2 and the load to 32/4, which gave 0.65 mV, but pm_buf fell to 44
    degrees at ff from the lower pole of the load mirror. CC went from 25 to
    35 um square and RZ from 4 to 8 um of length, which gives 78.0 degrees at
-   ff.
+   ff (``pm_buf`` in ``signoff run signoff/sawlume.toml``, extracted core and
+   buffer schematic).
 
 Benches
 -------

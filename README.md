@@ -36,7 +36,8 @@ measured entering X.
 
 Only Ibf charges the compensation network at G, which on its own would let a laser turn-on
 step (10 to 500 uA in 100 ns) throw X far above its bias. A slew boost in `ccii_fvf` compares X
-with Y (a 1.5 to 1 lvt PMOS pair on a 24 uA tail) and, once X is 35 to 55 mV above Y, pulls
+with Y (a 1.5 to 1 lvt PMOS pair on a 24 uA tail) and, once X is 35 to 55 mV above Y (on the
+leaf schematics in the run of the results below), pulls
 KICK low so that MBO charges G from the supply. With X at Y it is off and passes well under a
 picoampere into G. MBE, in series with the comparator's pull-down and gated by IBIAS, and a
 keeper on KICK hold MBO off while IBIAS is absent.
@@ -54,7 +55,8 @@ keeper on KICK hold MBO off while IBIAS is absent.
 | OUT load | 2 pF |
 
 IBIAS must flow before the photodiode is lit. With photocurrent and no IBIAS nothing sinks X,
-which in ngspice rises to 9 to 14 V (the bench's photodiode has no junction) and on silicon
+which in ngspice rises to 9 to 14 V (the late-IBIAS startup run of the results below,
+extracted core; the bench's photodiode has no junction) and on silicon
 to the photodiode's own forward voltage above VDD.
 
 ## Results
