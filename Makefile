@@ -9,7 +9,7 @@ CORE_LEAVES := ccii_fvf ccii_zout boost_amp bias_mirrors
 LVS_NETLISTS := $(CORE_LEAVES:%=cells/lvs/%.spice) cells/lvs/sawlume_core.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup wire-loads netlists lvs-netlists layout check-netlists unit tt signoff pending test crossings mismatch-range layout-plot clean
+.PHONY: all setup wire-loads netlists lvs-netlists layout model check-netlists unit tt signoff pending plots plots-check test crossings mismatch-range model-record layout-plot clean
 
 all: netlists
 
@@ -43,6 +43,12 @@ layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/sawlume_core.tcl >build/layout/magic.log 2>&1 </dev/null
 	@test -s build/layout/sawlume_core.gds
 
+model: build/model/sawlume.osdi
+
+build/model/sawlume.osdi: model/sawlume.va
+	@mkdir -p build/model
+	openvaf $< -o $@ >build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+
 wire-loads:
 	$(PYTHON) cells/wire_loads.py $(SCHEMATICS)
 
@@ -63,16 +69,30 @@ setup:
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-tt: setup layout
+tt: setup layout model
 	signoff sim signoff/sawlume.toml func --corner tt
 
-signoff: layout
+signoff: layout model
 	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-test: check-netlists unit pending signoff
+# the datasheet's plots and figure table, from a sign-off run's outputs
+RUN ?= build/signoff/sawlume
+plots: setup
+	@mkdir -p doc/plots
+	$(PYTHON) doc/plots.py $(RUN) doc/plots
+	$(PYTHON) doc/figures.py $(RUN) doc/datasheet_figures.rst
+	$(PYTHON) doc/model_parameters.py $(RUN) doc/datasheet_model.rst
+
+plots-check: setup
+	@mkdir -p build/plots
+	$(PYTHON) doc/plots.py $(RUN) build/plots
+	$(PYTHON) doc/figures.py $(RUN) build/plots/datasheet_figures.rst
+	$(PYTHON) doc/model_parameters.py $(RUN) build/plots/datasheet_model.rst
+
+test: check-netlists unit pending signoff plots-check
 
 # records too long for CI, run once and committed with their results
 crossings: layout
@@ -80,6 +100,9 @@ crossings: layout
 
 mismatch-range: layout
 	$(PYTHON) records/mismatch_range.py -j 4
+
+model-record: layout model
+	$(PYTHON) records/model_record.py -j 2
 
 # PYTHON_EXE names the python that holds the klayout module
 layout-plot: layout

@@ -23,6 +23,9 @@ vtwin twin 0 dc 0.2
 let errs = vector(18)
 let fine = vector(18)
 let zs = vector(18)
+let ixs = vector(18)
+let vzs = vector(18)
+let signed = vector(18)
 let k = 0
 option reltol=1e-5 abstol=1e-13 vntol=1e-9
 op
@@ -37,6 +40,9 @@ foreach ix 10e-6 20e-6 50e-6 100e-6 200e-6 500e-6
     op
     let errs[k] = abs(i(vzm) / i(vxm) - 1)
     let zs[k] = v(z)
+    let ixs[k] = i(vxm)
+    let vzs[k] = $vz
+    let signed[k] = i(vzm) / i(vxm) - 1
     option reltol=1e-6
     op
     let fine[k] = abs(i(vzm) / i(vxm) - 1)
@@ -51,5 +57,15 @@ echo "err_pct = $&err_pct"
 echo "tolerance_pct = $&tolerance_pct"
 echo "z_min_v = $&z_min_v"
 echo "z_max_v = $&z_max_v"
+
+* the points at reltol 1e-5, in a plot of their own so that ix is the scale
+set wr_singlescale
+set wr_vecnames
+setplot new
+let ix = const.ixs
+let vz = const.vzs
+let z = const.zs
+let err = const.signed
+wrdata xfer.dat vz z err
 .endc
 .end

@@ -423,3 +423,49 @@ Source returns and sense paths of MS and MZ
    gap. The ss figures came from the deck without MBH, because a plain ngspice
    operating point at ss, -40 C with the kit's combined library stopped on a
    parameter check of MBH (Pclm not positive); MBH carries picoamperes there.
+
+Behavioural model
+-----------------
+
+Figures in this section are from the model bench (``signoff sim
+signoff/sawlume.toml model --corner tt,ss,ff``) on the capacitance-only
+extraction of the drawn core with the buffer's schematic.
+
+Two real poles do not fit the current gain at 500 uA
+   The first model carried two real poles at each end of the range. At 10 uA
+   they fitted well (7.0 and 28.5 MHz), but at 500 uA the response from the
+   photocurrent droops slowly and then falls fast, and the best pair of real
+   poles missed it by 14.5 % of the gain below twice its -3 dB frequency at
+   tt. The model now carries the pole pair as a natural frequency and a
+   quality factor at 10 and 500 uA (fitted by Sanathanan-Koerner iteration on
+   a second-order denominator), which allows the Q of 0.54 to 0.72 found at
+   500 uA. The worst misfit is 9.4, 12.5 and 8.6 % at tt, ss and ff, and the
+   bench fails above 15 %.
+
+Model Z current read from the wrong state
+   With the pole pair written as two states, y and y' over the natural
+   frequency, the first version took Iz from the second state, which is zero
+   at DC, so the model sank 4 nA at every current. Iz is taken from the first
+   state, and a test in ngspice now holds the model to gain times Ix plus the
+   offset current, and to a gain of Q at the natural frequency.
+
+X voltage at the top of the range
+   Rx falls from 34 Ohm at 10 uA to 6.2 Ohm at 500 uA (tt), roughly as a power
+   of the MS current, Ibf + Ix. The model integrates that power law from the
+   offset at no photocurrent, so its small-signal Rx matches both fitted
+   points exactly, and its X voltage is within 0.20 to 1.43 mV of the
+   transistors' over the five compared currents (vx_err_mv). That difference
+   does not reach Iz, which the X voltage moves only through the photodiode
+   shunt.
+
+Model transient stalled after a step
+   The first pole pair divided each ddt by the current-dependent natural
+   frequency, and clipped the log-current interpolation at 10 and 500 uA.
+   A 10 to 500 uA step on the model alone stopped on "timestep too small"
+   just after the edge (the long record on the model, at tt and ss, and a
+   hand deck with ideal sources). The ddt terms now keep constant factors,
+   with the frequency in the resistive part of the state equations, and the
+   interpolation runs smoothly through zero current and past both ends, with
+   Q and Rz interpolated geometrically so that they stay positive. A test in
+   ngspice steps the model from 10 to 500 uA and back with the photodiode's
+   2 pF at X.

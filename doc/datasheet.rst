@@ -1,0 +1,642 @@
+Sawlume datasheet
+=================
+
+Description
+-----------
+
+Sawlume is a second-generation current conveyor (CCII+) on SKY130 built from
+1.8 V devices only. It reads the monitor photodiode of a laser driver. The
+photodiode anode sits on X, which the conveyor holds at the voltage applied
+to Y, and Z sinks a copy of the photocurrent, 10 to 500 uA, from a
+res_high_po load returned to a reference near 1.0 V. A unity-gain buffer
+copies V(Z) onto the 2 pF sampling capacitor of the housekeeping ADC.
+
+The input is a class-A flipped-voltage-follower (FVF) cell. What sets Sawlume
+apart from a plain FVF conveyor is its super-cascode Z output. A folded gain
+stage with a PMOS input pair holds the drain of the Z-side mirror device at
+the X potential by driving the gate of an NMOS cascode. Both mirror devices
+then see the same Vds, and the output resistance at Z is multiplied by the
+gain of the stage. A change of the load voltage therefore moves the copied
+current far less than in a conveyor whose Z port is a simple mirror output.
+
+MS carries the follower bias and the photocurrent (Ibf + Ix). MZ shares its
+gate and, with its drain held at V(X), carries the same current. The matched
+Ibz is sourced into Z, so Iz = Ix. Ix is the current measured entering X and
+includes the current of the photodiode shunt. A slew boost in the FVF cell
+charges the gate node G from the supply when a fast laser turn-on lifts X
+above Y (see `Behaviour beyond the settled figures`_).
+
+::
+
+                          VDD
+                           |
+                    PD (Iph, 2 pF, 10 MOhm)
+                           |
+    Y -------------+       X ------------------------------+
+                   |       |                               |
+              +----+-------+---------------+   G   +-------+-------------------+
+              | ccii_fvf                   |------>| ccii_zout                 |
+              |   MN4 diode, source Y      |       |   MZ, gate G, drain D     |
+              |   M1 follower, source X    |       |   MC cascode, D to Z      |
+              |   MS shunt, gate G, on X   |       | boost_amp                 |
+              |   slew boost, X against Y  |       |   X and D in, drives VC   |
+              +----------------------------+       +------------+--------------+
+                  ^ Ibf, Ibd      | Iby                         |
+                  |               v                             |
+              +----------------------------+        Ibz         |
+    IBIAS --->| bias_mirrors               |------------------->+---- Z ---- RL ---- VREF
+              +----------------------------+                    |         (res_high_po)
+                  | IBST          | IBUF                        |
+                  v               v                             |
+              boost_amp       +-----------------------------+   |
+                              | buffer, lvt NMOS pair,      |<--+
+                              | two stages, Miller RC       |---- OUT ---- 2 pF
+                              +-----------------------------+
+
+Pins
+----
+
+``sawlume`` is the core with its buffer. ``sawlume_core`` is the drawn core
+alone, which brings out the buffer bias IBUF in place of OUT. Levels are the
+operating conditions given below. The Y pin current is from the offset bench
+of the sign-off run described under `Performance`_ (30 mismatch samples at
+tt, Ix = 100 uA, extracted core) and is taken positive into the pin. The OUT
+figure is the worst settled OUT - Z of the function bench in the same run
+(tt, ss and ff, extracted core and buffer schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 10 38 30
+
+   * - Pin
+     - Cell
+     - Direction
+     - Connection
+     - Level or current
+   * - VDD
+     - both
+     - supply
+     - Supply, shared with the photodiode cathode
+     - 1.62 to 1.98 V
+   * - VSS
+     - both
+     - ground
+     - Ground, which returns Iz
+     - 0 V
+   * - IBIAS
+     - both
+     - input
+     - Reference current from a high-impedance source, sunk by an NMOS diode
+     - 18 to 22 uA into the pin
+   * - X
+     - both
+     - input
+     - Photodiode anode
+     - Held at V(Y), 10 to 500 uA into the pin
+   * - Y
+     - both
+     - input
+     - Bias voltage for X, through 10 kOhm
+     - 0.43 to 0.45 V, pin current mean -58 nA and sigma 154 nA
+   * - Z
+     - both
+     - output
+     - res_high_po load to a reference near 1.0 V
+     - Sinks Iz = Ix, 0.7 to 1.0 V
+   * - OUT
+     - ``sawlume``
+     - output
+     - 2 pF sampling capacitor of the ADC
+     - Follows V(Z), settled within 0.12 mV
+   * - IBUF
+     - ``sawlume_core``
+     - output
+     - IB input of the buffer (a diode-connected NMOS)
+     - Bias current of the buffer, from a PMOS cascode source in bias_mirrors
+
+Operating conditions
+--------------------
+
+Every bench of the sign-off run applies these conditions, and the Y and IBIAS
+sources are modelled with the impedances given here
+(``benches/conditions.spice``). Rows that are judged at the ends of the Y and
+IBIAS window say so in the generated table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Y
+     - 0.43 to 0.45 V, from 10 kOhm
+   * - IBIAS
+     - 18 to 22 uA, from 10 MOhm and 1 pF
+   * - Photocurrent
+     - 10 to 500 uA, edges of 100 ns or slower
+   * - Photodiode
+     - Cathode at VDD, anode at X, modelled as a current source with 2 pF and
+       a 10 MOhm shunt
+   * - Z load
+     - res_high_po W 1.41 um, L 1.0 um (about 505 Ohm) to a reference near
+       1.0 V, so that Z stays within 0.7 to 1.0 V
+   * - OUT load
+     - 2 pF
+
+The photodiode shunt passes about 0.13 uA into X at the bias of X, and that
+current is part of Ix.
+
+Power-up order
+~~~~~~~~~~~~~~
+
+IBIAS must flow before the photodiode is lit. With photocurrent and no IBIAS
+nothing sinks X. In ngspice X then rises to 9 to 14 V (the run with IBIAS
+5 us late in the startup bench, extracted core), because the bench
+photodiode has no junction. On silicon X will rise to the photodiode's own
+forward voltage above VDD. The slew boost is also held off while IBIAS is
+absent. Once IBIAS flows the conveyor recovers, as given under `Start-up with
+IBIAS late`_.
+
+Performance
+-----------
+
+Every figure in this section is from one ``signoff run signoff/sawlume.toml``
+at three corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, resistors and
+capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low). Every
+deck that includes ``sawlume_core`` simulates the capacitance-only extraction
+of the drawn core together with the schematic of the buffer, which is not
+drawn. For that reason signoff reports "met on the schematic" for those rows.
+The benches that wire the leaf cells themselves (the three loop gains,
+headroom and the boost trip) run on the leaf schematics. The two model rows
+compare the behavioural model, fitted at the same corner from the extracted
+core, with the transistors, and every error is untrimmed. Binding limits are the
+specification's, and the remaining rows carry the project's own limits.
+
+.. include:: datasheet_figures.rst
+
+The main figures, from the same run, are repeated below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 9 9 9 23
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Netlist
+   * - Transfer error, Ix 10 to 500 uA, Z 0.7 to 1.0 V (%)
+     - <= 1.0
+     - 0.027
+     - 0.017
+     - 0.044
+     - extracted core
+   * - Vx - Vy offset sigma, 30 mismatch samples, Ix = 100 uA (mV)
+     - <= 1.5
+     - 0.42
+     -
+     -
+     - extracted core
+   * - Rz at Ix = 100 uA, least over Z (MOhm)
+     - >= 3
+     - 94.5
+     - 88.0
+     - 78.6
+     - extracted core
+   * - Rz over the baseline's (x)
+     - >= 10
+     - 379
+     -
+     -
+     - extracted core
+   * - Current-gain bandwidth at Ix = 10 uA (MHz)
+     - >= 5
+     - 6.80
+     - 6.98
+     - 6.86
+     - extracted core
+   * - FVF loop phase margin, least of six currents (deg)
+     - >= 55
+     - 70.7
+     - 69.8
+     - 66.9
+     - leaf schematics
+   * - Gain-boost loop phase margin (deg)
+     - >= 55
+     - 74.5
+     - 75.2
+     - 73.8
+     - leaf schematics
+   * - Buffer phase margin on 2 pF (deg)
+     - >= 55
+     - 88.5
+     - 97.3
+     - 78.0
+     - extracted core
+   * - Supply current at Ix = 0 (mA)
+     - <= 0.6
+     - 0.244
+     -
+     -
+     - extracted core
+   * - Start-up, ramp end to Iz within 1% (us)
+     - <= 20
+     - 0.21
+     - 0.20
+     - 0.20
+     - extracted core
+
+The stretch goals are met at tt in the same run, with Rz at 94.5 MOhm against
+a goal of 20 MOhm and a transfer error of 0.027 % against a goal of 0.3 %.
+The behavioural model's Z current is within 0.019, 0.0070 and 0.036 % of
+the transistors' at tt, ss and ff (limit 0.3 %, model against the extracted
+core, see `Behavioural model`_).
+
+Area
+----
+
+The drawn core is 191.7 by 172.8 um, and signoff reports 35,183 um2 for it
+(``sawlume_core.area_um2``) from the drawn layout. It is drawn in Magic by
+``layout/sawlume_core.tcl`` (``make layout``) as one flat cell in seven rows,
+with the MIM capacitors placed over the PMOS arrays. MS and MZ form one
+common-centroid row with a dummy at each end. The buffer is not drawn and is
+not part of the area. The plot below is redrawn from the built GDS by
+``make layout-plot``.
+
+.. image:: sawlume_core.png
+   :alt: drawn layout of sawlume_core
+
+Errors before trim
+------------------
+
+The offset (Vx - Vy) and the random transfer error are untrimmed, and every
+figure in this section is before trim.
+
+The figures in the table are from the sign-off run described under
+`Performance`_, at tt. The offset samples were taken at Ix = 100 uA, and the
+random error at Ix = 10 uA with Z held at 0.85 V. The buffer offset (OUT -
+IN) was taken on the buffer alone, on its 2 pF load with the input at 0.85 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 14 18 18
+
+   * - Figure
+     - Value
+     - Samples
+     - Netlist
+   * - Vx - Vy offset, sigma
+     - 0.42 mV
+     - 30
+     - extracted core
+   * - Vx - Vy offset, mean
+     - -2.0 mV
+     - 30
+     - extracted core
+   * - Y pin current, mean
+     - -58 nA
+     - 30
+     - extracted core
+   * - Y pin current, sigma
+     - 154 nA
+     - 30
+     - extracted core
+   * - Iz/Ix - 1 at 10 uA, sigma
+     - 1.28 %
+     - 100
+     - extracted core
+   * - Buffer offset, 3 sigma
+     - 1.97 mV
+     - 100
+     - buffer schematic
+
+The mean offset is systematic and comes from the different Vds of M1 and MN4.
+The random error at 10 uA is held to the project's rows random_error (at most
+2.6 %) and random_error_stretch (1.3 %).
+
+Over the range the random error is an offset current and a gain error. They
+are taken from each sample's two-point fit through its Iz at 10 and 500 uA,
+which is also what a two-point trim would remove. The table below is from the
+record "Random error over the range", written by ``make mismatch-range``. That
+run took 30 fixed-seed mismatch samples at tt, 27 and 85 C, with Z held at
+0.85 V, on the capacitance-only extraction of the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 8 13 13 13 13
+
+   * - Figure
+     - Unit
+     - Mean, 27 C
+     - Sigma, 27 C
+     - Mean, 85 C
+     - Sigma, 85 C
+   * - Offset current of the two-point fit
+     - nA
+     - -22.6
+     - 113
+     - -19.6
+     - 107
+   * - Gain error of the two-point fit
+     - %
+     - -0.029
+     - 0.171
+     - -0.0232
+     - 0.322
+   * - Error left at 100 uA after the two-point trim
+     - %
+     - -0.0179
+     - 0.14
+     - -0.017
+     - 0.271
+   * - Change of the offset current from 27 to 85 C
+     - nA
+     - 2.94
+     - 18.9
+     -
+     -
+   * - Change of the gain error from 27 to 85 C
+     - %
+     - 0.00582
+     - 0.161
+     -
+     -
+
+The same seeds draw the same devices at both temperatures, so the last two
+rows give how far a trim made at 27 C moves when the part runs at 85 C. The
+gain error spreads further when hot because MS and MZ leave saturation at
+500 uA there (design review). Iz then follows the difference of their Vds,
+which the boost_amp offset sets.
+
+Behaviour beyond the settled figures
+------------------------------------
+
+Figures in this section are from the sign-off run described under
+`Performance`_ unless a paragraph names another run.
+
+Slew boost and laser turn-on
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Only Ibf charges the compensation network at G, which on its own would let a
+laser turn-on step throw X far above its bias. The slew boost compares X with
+Y through an lvt PMOS pair and, once X is far enough above Y, pulls G up from
+the supply. With X at Y it is off. The trip and the current into G were
+taken on the leaf schematics and the peak V(X) in the function bench on the
+extracted core. At each corner every row in the table is judged at both ends
+of the supply, temperature, Y and IBIAS ranges, except the first peak V(X)
+row, which is judged at the corners alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 12 14 14
+
+   * - Figure
+     - Limit
+     - Worst
+     - Netlist
+   * - Slew-boost trip, X above Y (mV)
+     - >= 25
+     - 35.3
+     - leaf schematics
+   * - Slew-boost current into G with X at Y, also over 30 samples (nA)
+     - <= 10
+     - 2.2e-5
+     - leaf schematics
+   * - Peak V(X), direct 10 to 500 uA steps, corners (V)
+     - <= 0.9
+     - 0.78
+     - extracted core
+   * - Peak V(X), also at the supply, temperature and window ends (V)
+     - <= 0.9
+     - 0.81
+     - extracted core
+
+Over those points the trip lies 35 to 55 mV above Y. The peak V(X) is taken in the function
+bench, whose last steps go straight from 10 to 500 uA and back with 100 ns
+edges, and its limit keeps at least 0.7 V of reverse bias on the photodiode
+at the lowest supply. Edges faster than 100 ns are outside the operating
+conditions.
+
+During a direct 10 to 500 uA step the slew boost fires in bursts, so Iz
+overshoots the photocurrent for some tens of nanoseconds. The peaks were 644
+to 886 uA against 500 uA at tt, ss and ff (function bench, extracted core,
+100 ns edges). The overshoot was recorded and has not been fixed. Every
+settled figure holds.
+
+Start-up with IBIAS late
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The startup bench ramps the supply over 10 us and lights the photodiode at
+10 uA at the ramp's end. A second circuit in the same deck receives IBIAS 5 us
+late. With IBIAS late, Iz settles 7.0 to 7.1 us after the ramp's end. The
+figures below were taken at tt over 30 mismatch samples on the extracted
+core. Each settling time ends when Iz stays within 1 % of that sample's own
+final value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 12 14 14
+
+   * - Figure
+     - Limit
+     - Worst
+     - Netlist
+   * - Start-up over 30 samples, settled to its own level (us)
+     - <= 20
+     - 0.21
+     - extracted core
+   * - Start-up with IBIAS 5 us late, 30 samples (us)
+     - <= 20
+     - 7.01
+     - extracted core
+   * - OUT against Z after power-up, 30 samples, both runs (mV)
+     - <= 3
+     - 1.91
+     - extracted core
+
+Crossings
+~~~~~~~~~
+
+Beyond the three sign-off corners, the benches were run at ten crossings of
+process, supply, temperature and passives by ``make crossings``, without
+mismatch, and the results are kept in the record "Crossings". The crossings
+are:
+
+- ss with passives high, at 1.98 V and 85 C and at 1.62 V and 85 C
+- ff with passives low, at 1.62 V and -40 C and at 1.62 V and 85 C
+- sf and fs, each at 1.62 V and -40 C and at 1.98 V and 85 C
+- ss at 1.62 V and -40 C with passives low
+- ff at 1.98 V and 85 C with passives high
+
+Decks that include the core ran on its extracted layout beside the buffer
+schematic, and the loop gains, headroom and boost trip on the leaf
+schematics. Every row was met at every crossing. The worst figures of the main
+rows are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 22 34
+
+   * - Row
+     - Worst
+     - Crossing
+   * - transfer_error
+     - 0.060836 %
+     - ss_1v62_85c
+   * - rz
+     - 35.165 MOhm
+     - ff_1v62_85c
+   * - rz_vs_baseline
+     - 133.39 x
+     - ff_1v62_85c
+   * - bandwidth
+     - 5.3704 MHz
+     - ss_1v62_85c
+   * - pm_fvf
+     - 62.984 deg
+     - ff_1v62_m40c
+   * - pm_boost
+     - 73.663 deg
+     - ss_1v98_85c
+   * - pm_buffer
+     - 77.834 deg
+     - ff_1v62_85c
+   * - supply_current
+     - 0.24539 mA
+     - fs_1v98_85c
+   * - startup
+     - 0.23532 us
+     - ss_1v62_85c
+   * - x_excursion_window
+     - 0.83079 V
+     - fs_1v62_m40c, fs_1v98_85c
+   * - headroom_window
+     - 3.498 mV
+     - sf_1v62_m40c, sf_1v98_85c
+   * - boost_trip
+     - 32.509 mV
+     - sf_1v62_m40c, sf_1v98_85c
+
+Rows with their own supply, temperature and window points replace the
+crossing's supply and temperature with those points, which is why the window
+rows read the same at two crossings of one process.
+
+Behavioural model
+-----------------
+
+The behavioural model ``model/sawlume.va`` (module ``sawlume_ccii``) stands
+for the conveyor without its buffer, with the pins VDD, VSS, IBIAS, X, Y and
+Z of ``sawlume_core`` (IBUF is left out). It is compiled by OpenVAF with
+``make model`` into ``build/model/sawlume.osdi``, which ngspice loads with
+``pre_osdi``. An instance name must start with N::
+
+   .include model_card.spice
+   .control
+   pre_osdi build/model/sawlume.osdi
+   .endc
+   nconveyor vdd 0 ibias x y z sawlume_fit
+
+The model is continuous-time and reads as its equations. With the MS
+current taken as Ibf + Ix (Ibf = 20 uA), Rx falls as a power p of it through
+its fitted values at 10 and 500 uA, and X sits above Y by the offset plus the
+integral of Rx over Ix:
+
+.. math::
+
+   R_x(I) = r_{x10} \left(\frac{I_{bf} + 10\,\mu A}{I_{bf} + I}\right)^{p},
+   \qquad
+   V_X = V_Y + v_{os} + \int_0^{I_x} R_x(I)\,dI
+
+Z sinks the current gain times Ix through a pole pair, plus an offset
+current, plus its output conductance against the Z voltage at which the
+gain was fitted (0.85 V):
+
+.. math::
+
+   I_z = \frac{g\,I_x}{1 + s/(Q\,\omega_n) + s^2/\omega_n^2} + i_{off}
+         + g_z(I_x)\,(V_Z - 0.85\,V)
+
+The natural frequency, Q and the conductance g_z = 1/Rz are each
+interpolated geometrically on log Ix through their fits at 10 and 500 uA, and
+carry on along the same line outside that range. The Y pin draws its
+measured current, VDD the bias current, and IBIAS is a resistor equal to its
+pin voltage over its current at the bench bias.
+
+Parameters
+~~~~~~~~~~
+
+The model bench of the sign-off run (``benches/model.py``) fits the
+parameters at each corner from block runs on the extracted core with the
+buffer's schematic, with the bench's photodiode, Y and IBIAS sources: X - Y
+and the X impedance at 10 and 500 uA, the DC copy and the real part of the
+AC admittance into Z held at 0.85 V, and the AC current gain from the
+photocurrent. The gain and offset current are the line through the copies
+at 10 and 500 uA. The pole pair is fitted to the response from the
+photocurrent up to twice its -3 dB frequency, with the 2 pF photodiode at X,
+so it includes the rise of the X impedance with that photodiode, which the
+model's low-frequency Rx does not carry. With another photodiode the poles
+must be fitted again. The bench writes the card into its run folder as
+``model_card.spice``.
+
+.. include:: datasheet_model.rst
+
+Rx is 27 to 50 Ohm at 10 uA and 5 to 8 Ohm at 500 uA over the corners,
+because the FVF loop gain divides the follower's own resistance. The paper
+on the FVF-based class-A super-cascode CCII reports 1.12 kOhm at X for its
+own design (section 5).
+
+Agreement
+~~~~~~~~~
+
+The same bench then runs the model beside the transistors on the same bench
+at 10, 30, 100, 250 and 500 uA with Z at 0.85 V. The worst difference in Iz
+is the row model_agreement, and the model's own transfer error over 10 to
+500 uA and Z from 0.7 to 1.0 V is the project row model_transfer. Both are
+in the table of figures above, from the sign-off run.
+
+The model does not carry the slew boost, the start-up, mismatch, a
+dependence on IBIAS or Y, or any large-signal limit. Its step response is
+that of the fitted pole pair, so it does not show the Iz overshoot on direct
+10 to 500 uA steps. A longer record on the model alone, the transfer curve
+at 200 currents and seven Z voltages and the step response across the
+range, is in the record "Behavioural model over the range" (``make model-record``). On
+the model alone, rising steps with 100 ns edges settle to 1 % within 104 to
+134 ns of the edge's start and the 500 to 10 uA step within 241 to 249 ns,
+over tt, ss and ff.
+
+Plots
+-----
+
+The plots are drawn by ``make plots`` from a sign-off run of
+``signoff/sawlume.toml`` at tt, ss and ff, on the netlists given under
+`Performance`_.
+
+.. figure:: plots/transfer_error.png
+   :alt: transfer error against Ix
+
+   Transfer error Iz/Ix - 1 against Ix at Z of 0.7, 0.85 and 1.0 V, tt, ss
+   and ff (xfer bench, extracted core with the buffer's schematic).
+
+.. figure:: plots/current_gain.png
+   :alt: current gain against frequency
+
+   Current gain from the photocurrent to Iz at 10 and 500 uA, tt, ss and ff,
+   transistors and the fitted model (model bench, extracted core with the
+   buffer's schematic).
+
+.. figure:: plots/loop_gains.png
+   :alt: loop gains of the three feedback loops
+
+   Loop gains at 10 and 500 uA at tt (pm_fvf and pm_boost benches on the
+   leaf schematics, pm_buf on the extracted core).
+
+.. figure:: plots/rz.png
+   :alt: Rz against the Z voltage
+
+   Rz against the Z voltage at 10 and 500 uA, tt, ss and ff (block runs of
+   the model bench, extracted core with the buffer's schematic).

@@ -67,7 +67,8 @@ includes `sawlume_core` the core is its capacitance-only extraction of the drawn
 (`make layout`), and the buffer, which is not drawn, is its schematic. For that reason
 signoff's own status says "met on the schematic" for those rows. Benches that wire the leaf
 cells themselves (the three loop gains, headroom and the boost trip) run on the leaf
-schematics. Errors are untrimmed. No model is built yet.
+schematics. Errors are untrimmed. The model bench fits the behavioural model at each corner from
+the extracted core and compares the two there.
 
 | Row | Limit | Netlist | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -82,7 +83,7 @@ schematics. Errors are untrimmed. No model is built yet.
 | Supply current at Ix = 0 (mA) | <= 0.6 | extracted core | 0.244 | | |
 | Function, settled error in the stepped transient (%) | <= 1.0 | extracted core | 0.027 | 0.017 | 0.044 |
 | Start-up, ramp end to Iz within 1% (us) | <= 20 | extracted core | 0.21 | 0.20 | 0.20 |
-| Model agreement (%) | <= 0.3 | | not built | | |
+| Model Iz against the transistors', five currents, Z = 0.85 V (%) | <= 0.3 | model and extracted core | 0.019 | 0.0070 | 0.036 |
 
 The stretch rows read Rz of 94.5 MOhm (goal 20) and a transfer error of 0.027 % (goal 0.3) at
 tt. The project's own rows, from the same run:
@@ -105,6 +106,7 @@ tt. The project's own rows, from the same run:
 | FVF loop gain at 500 uA, where MS and MZ may be in triode (dB) | >= 40 | leaf schematics | 49.8 |
 | Slew-boost trip, X above Y, crossings and window ends (mV) | >= 25 | leaf schematics | 35.3 |
 | Slew-boost current into G with X at Y, also over 30 samples (nA) | <= 10 | leaf schematics | 2.2e-5 |
+| Transfer error that the model predicts, Ix 10 to 500 uA, Z 0.7 to 1.0 V (%) | <= 1.0 | model | 0.044 |
 
 Over the 30 offset samples the Vx - Vy offset has a mean of -2.0 mV (the different Vds of M1
 and MN4) and the Y pin current a mean of -58 nA and a sigma of 154 nA. With IBIAS 5 us late,
@@ -163,6 +165,37 @@ DC copy at 100 uA (`benches/core_dc.sp`, at most 1 %). `make layout-plot` redraw
 
 ![drawn core](doc/sawlume_core.png)
 
+## Behavioural model
+
+`model/sawlume.va` is a Verilog-A model of the conveyor (module `sawlume_ccii`, pins VDD VSS
+IBIAS X Y Z, without the buffer), compiled by OpenVAF into `build/model/sawlume.osdi` with
+`make model`. X is held at Y plus an offset through Rx, which falls as a power of the MS current
+(Ibf + Ix) through its values at 10 and 500 uA. Z sinks the current gain times Ix plus an
+offset current, through a pole pair, and through Rz. The pole pair's natural frequency and Q
+and the Z conductance are interpolated geometrically on log Ix through their fits at 10 and
+500 uA. Y draws its
+measured pin current, VDD the bias current, and IBIAS is a resistor at its bias point. The model
+is continuous-time only.
+
+The `model` bench (`benches/model.py`, a command bench of `signoff/sawlume.toml` on
+`sawlume_core` and `buffer`) fits the parameters at each corner from block runs on the
+extracted core (`benches/model_blocks.sp`): the X impedance and X - Y at 10 and 500 uA, the DC
+copy and Rz with Z held at 0.85 V, and the current gain from the photocurrent. It writes them as
+`model_card.spice` into its run folder, then runs the model beside the transistors on the same
+bench at 10, 30, 100, 250 and 500 uA with Z at 0.85 V (`benches/model_compare.sp`) and prints
+`iz_err_pct`. The project row `model_transfer` holds the model's own predicted transfer error
+to the 1 % limit, and the planted fault `mz_length_short` must fail it. `make model-record`
+runs the long record on the model alone and writes `doc/model_record.rst`.
+
+## Datasheet
+
+`doc/datasheet.rst` is the reference manual of the IP: pins, operating conditions, every
+figure with its limit, value at each corner and source, area, the errors before trim and the
+model. Its table of figures, `doc/datasheet_figures.rst`, and the plots in `doc/plots/` are
+written by `make plots` (`doc/figures.py` and `doc/plots.py`) from the outputs of a sign-off
+run, by default `build/signoff/sawlume`; `make plots RUN=FOLDER` takes another. CI draws them
+into `build/plots` to show that the scripts run on its own outputs.
+
 ## Benches
 
 Benches are plain ngspice decks in `benches/` and run through `signoff`, which supplies the
@@ -187,29 +220,34 @@ sign-off.
 | `mismatch_range` | DC at 10, 100 and 500 uA, each sample's two-point fit; run by `make mismatch-range` only |
 | `buffer_offset` | the buffer alone on 2 pF, OUT - IN, one mismatch sample a run |
 | `core_dc` | the core alone, DC copy at 100 uA (in `signoff/core.toml`) |
+| `model` | command bench: block runs, the model's fit, then model and transistors at five currents with Z at 0.85 V |
 
 `tests/test_decks.py` runs the Rz drive on known resistors, and the double-injection sweep on
 a two-pole loop whose phase margin is known and on the same loop with its injection reversed,
-which the reader must refuse, all in ngspice.
+which the reader must refuse, all in ngspice. `tests/test_model_va.py` compiles the model and
+holds it in ngspice to known DC, Rz and pole-pair answers.
 
-Three faults are planted by `signoff run`, each a patch applied to a copy:
+Four faults are planted by `signoff run`, each a patch applied to a copy:
 `tests/faults/buffer_inputs_swapped.patch` wires the buffer with its inputs swapped and must
 fail `startup_buffer`, `tests/faults/zout_cascode_gate_vss.patch` ties the MC gate to VSS and
-must fail `rz_copy`, and `tests/faults/layout_mz_drain_on_x.patch` straps the MZ drains of the
-drawn array to X and must fail the core's LVS.
+must fail `rz_copy`, `tests/faults/mz_length_short.patch` sizes MZ at L = 4 um in the schematic
+and in the layout alike and must fail the model's `model_transfer`, and
+`tests/faults/layout_mz_drain_on_x.patch` straps the MZ drains of the drawn array to X and must
+fail the core's LVS.
 
 ## Records
 
 Runs too long for CI are make targets whose results are committed with their generators in
 `records/`: `make crossings` runs the benches at ten crossings of process, supply,
 temperature and passives (`records/crossings.toml`) and writes `doc/crossings.rst`, failures
-too, and `make mismatch-range` runs `mismatch_range` over 30 samples at 27 and 85 C and writes
-`doc/mismatch_range.rst`.
+too, `make mismatch-range` runs `mismatch_range` over 30 samples at 27 and 85 C and writes
+`doc/mismatch_range.rst`, and `make model-record` runs the behavioural model alone over the
+range and writes `doc/model_record.rst`.
 
 ## Use
 
 The sign-off tool `signoff` is needed; it is installed on the project's machines together
-with ngspice, xschem, Magic, Netgen, KLayout and the SKY130 kit under `$PDK_ROOT`. Only a run
+with ngspice, xschem, Magic, Netgen, KLayout, OpenVAF and the SKY130 kit under `$PDK_ROOT`. Only a run
 whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the
 run ends with `SIGNOFF OPEN`.
 
@@ -218,8 +256,8 @@ The whole circuit at the typical corner (the function bench):
     make tt
 
 Every test: the netlists regenerated and compared with the committed ones, the measurement
-tests, the pending list, the core drawn, and `signoff run` on every configuration in
-`signoff/`:
+tests, the pending list, the core drawn, the model compiled, `signoff run` on every
+configuration in `signoff/`, and the datasheet's plots drawn from that run into `build/plots`:
 
     make test
 
