@@ -174,7 +174,9 @@ The benches that wire the leaf cells themselves (the three loop gains,
 headroom and the boost trip) run on the leaf schematics. The two model rows
 compare the behavioural model, fitted at the same corner from the extracted
 core, with the transistors, and every error is untrimmed. Binding limits are the
-specification's, and the remaining rows carry the project's own limits.
+specification's, and the remaining rows carry the project's own limits. The
+same configuration, and the core's own (``signoff/core.toml``), also ended
+with SIGNOFF PASS under ``signoff run --release``, with no row pending.
 
 .. include:: datasheet_figures.rst
 

@@ -10,17 +10,19 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CARD = ("vos=-4e-3 rx10=33 rx500=6 iy=-20e-9 gain=1.01 ioff=2e-9 rz10=100e6 rz500=50e6 "
         "fn10=10e6 q10=0.4 fn500=40e6 q500=0.6 idd=250e-6 rbias=37.5e3")
 
-DECK = """model on ideal sources
-.model fit sawlume_ccii {card}
+SOURCES = """.model fit sawlume_ccii {card}
 .control
 pre_osdi {osdi}
 .endc
 vdd vdd 0 1.8
 vbias ibias 0 0.75
 vy y 0 0.45
-iin 0 x dc 100u ac 1
 vz z 0 0.85
 n1 vdd 0 ibias x y z fit
+"""
+
+DECK = """model on ideal sources
+""" + SOURCES + """iin 0 x dc 100u ac 1
 .control
 set num_threads=1
 op
@@ -46,14 +48,19 @@ echo "$&h" > ac500.txt
 
 
 @pytest.fixture(scope="module")
-def results(tmp_path_factory):
+def osdi(tmp_path_factory):
     for tool in ("openvaf", "ngspice"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not installed")
-    work = tmp_path_factory.mktemp("model")
-    osdi = work / "sawlume.osdi"
-    subprocess.run(["openvaf", str(ROOT / "model" / "sawlume.va"), "-o", str(osdi)], check=True,
+    path = tmp_path_factory.mktemp("osdi") / "sawlume.osdi"
+    subprocess.run(["openvaf", str(ROOT / "model" / "sawlume.va"), "-o", str(path)], check=True,
                    capture_output=True, timeout=120)
+    return path
+
+
+@pytest.fixture(scope="module")
+def results(tmp_path_factory, osdi):
+    work = tmp_path_factory.mktemp("model")
     (work / "known.sp").write_text(DECK.format(card=CARD, osdi=osdi))
     run = subprocess.run(["ngspice", "-b", "known.sp"], cwd=work, capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stdout + run.stderr
@@ -88,17 +95,8 @@ def test_gain_at_the_natural_frequency_is_q(results, name, quality):
 
 
 STEP = """model on a photocurrent step
-.model fit sawlume_ccii {card}
-.control
-pre_osdi {osdi}
-.endc
-vdd vdd 0 1.8
-vbias ibias 0 0.75
-vy y 0 0.45
-cjunction vdd x 2p
+""" + SOURCES + """cjunction vdd x 2p
 iph vdd x pulse(10u 500u 1u 100n 100n 2u 10u)
-vz z 0 0.85
-n1 vdd 0 ibias x y z fit
 .control
 set num_threads=1
 tran 1n 5u
@@ -112,10 +110,7 @@ echo "$&before $&after $&fallen" > step.txt
 """
 
 
-def test_step_runs_and_settles(tmp_path):
-    osdi = tmp_path / "sawlume.osdi"
-    subprocess.run(["openvaf", str(ROOT / "model" / "sawlume.va"), "-o", str(osdi)], check=True,
-                   capture_output=True, timeout=120)
+def test_step_runs_and_settles(tmp_path, osdi):
     (tmp_path / "step.sp").write_text(STEP.format(card=CARD, osdi=osdi))
     run = subprocess.run(["ngspice", "-b", "step.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
     assert run.returncode == 0, run.stdout + run.stderr

@@ -249,7 +249,9 @@ range and writes `doc/model_record.rst`.
 The sign-off tool `signoff` is needed; it is installed on the project's machines together
 with ngspice, xschem, Magic, Netgen, KLayout, OpenVAF and the SKY130 kit under `$PDK_ROOT`. Only a run
 whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the
-run ends with `SIGNOFF OPEN`.
+run ends with `SIGNOFF OPEN`. `signoff/pending` is empty now, and `signoff run --release` on
+`signoff/core.toml` and `signoff/sawlume.toml`, run on a clean clone after `.ci/run`, ended
+with `SIGNOFF PASS` for both.
 
 The whole circuit at the typical corner (the function bench):
 
