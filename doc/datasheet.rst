@@ -435,7 +435,8 @@ Start-up with IBIAS late
 
 The startup bench ramps the supply over 10 us and lights the photodiode at
 10 uA at the ramp's end. A second circuit in the same deck receives IBIAS 5 us
-late. With IBIAS late, Iz settles 7.0 to 7.1 us after the ramp's end. The
+late. With IBIAS late, Iz settles 7.0 to 7.1 us after the ramp's end at tt,
+ss and ff (settle_late_us of the startup bench). The
 figures below were taken at tt over 30 mismatch samples on the extracted
 core. Each settling time ends when Iz stays within 1 % of that sample's own
 final value.
@@ -616,7 +617,9 @@ Plots
 
 The plots are drawn by ``make plots`` from a sign-off run of
 ``signoff/sawlume.toml`` at tt, ss and ff, on the netlists given under
-`Performance`_.
+`Performance`_. The committed plots and the two generated tables above come
+from the run that ``.ci/run`` made on a clean clone, and each plot names its
+bench in a footnote.
 
 .. figure:: plots/transfer_error.png
    :alt: transfer error against Ix
