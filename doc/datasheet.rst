@@ -588,6 +588,7 @@ must be fitted again. The bench writes the card into its run folder as
 
 .. include:: datasheet_model.rst
 
+In the table, from the model bench of the sign-off run on the extracted core,
 Rx is 27 to 50 Ohm at 10 uA and 5 to 8 Ohm at 500 uA over the corners,
 because the FVF loop gain divides the follower's own resistance. The paper
 on the FVF-based class-A super-cascode CCII reports 1.12 kOhm at X for its

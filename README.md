@@ -110,7 +110,7 @@ tt. The project's own rows, from the same run:
 
 Over the 30 offset samples the Vx - Vy offset has a mean of -2.0 mV (the different Vds of M1
 and MN4) and the Y pin current a mean of -58 nA and a sigma of 154 nA. With IBIAS 5 us late,
-Iz settles 7.0 to 7.1 us after the ramp's end. The random error over the range, as an offset
+Iz settles 7.0 to 7.1 us after the ramp's end at tt, ss and ff (extracted core). The random error over the range, as an offset
 current and a gain error with what a two-point trim leaves, is recorded in
 `doc/mismatch_range.rst` (`make mismatch-range`), and the benches at ten crossings of process,
 supply, temperature and passives in `doc/crossings.rst` (`make crossings`). Rows and parts
