@@ -13,7 +13,7 @@ vzm zl z dc 0
 cadc out 0 2p
 
 * leaf cells wired here, so that device parameters keep their names once the core is drawn
-xfvf x y g gs d4 ibias vdd 0 ccii_fvf
+xfvf x y g gs x d4 ibias vdd 0 ccii_fvf
 xzout g d z vc 0 ccii_zout
 xboost x d vc ibst vdd 0 boost_amp
 xbias ibias g d4 z y ibst ibuf vdd 0 bias_mirrors

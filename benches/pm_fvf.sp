@@ -14,7 +14,7 @@ vzm zl z dc 0
 cadc out 0 2p
 
 * sawlume wired out here so that g and gs can be parted
-xfvf x y loop_a loop_b d4 ibias vdd 0 ccii_fvf
+xfvf x y loop_a loop_b x d4 ibias vdd 0 ccii_fvf
 xzout loop_a d z vc 0 ccii_zout
 xboost x d vc ibst vdd 0 boost_amp
 xbias ibias loop_a d4 z y ibst ibuf vdd 0 bias_mirrors

@@ -1,9 +1,10 @@
 * sawlume_core -- hand-written; the drawn core
-* GS is the MS gate, joined to G here and kept apart inside ccii_fvf so
-* that the loop-gain bench can break the FVF loop at that wire.
+* GS is the MS gate and XS the X shunt's output, joined to G and X here and
+* kept apart inside ccii_fvf so that the loop-gain benches can break the
+* FVF loop and the shunt's loop at those wires.
 
 .subckt sawlume_core VDD VSS IBIAS X Y Z IBUF
-xfvf X Y G G D4 IBIAS VDD VSS ccii_fvf
+xfvf X Y G G X D4 IBIAS VDD VSS ccii_fvf
 xzout G D Z VC VSS ccii_zout
 xboost X D VC IBST VDD VSS boost_amp
 xbias IBIAS G D4 Z Y IBST IBUF VDD VSS bias_mirrors

@@ -21,7 +21,8 @@ LEAF = "leaf schematics"
 NETLISTS = {
     "xfer": EXTRACTED, "bw": EXTRACTED, "func": EXTRACTED, "offset": EXTRACTED, "idd": EXTRACTED,
     "startup": EXTRACTED, "mismatch": EXTRACTED, "pm_buf": EXTRACTED, "model": EXTRACTED,
-    "rz": EXTRACTED, "pm_fvf": LEAF, "pm_boost": LEAF, "headroom": LEAF, "boost_trip": LEAF,
+    "rz": EXTRACTED, "edges": EXTRACTED, "pm_fvf": LEAF, "pm_boost": LEAF, "headroom": LEAF, "shunt_trip": LEAF,
+    "pm_shunt": LEAF,
     "buffer_offset": "buffer schematic",
 }
 

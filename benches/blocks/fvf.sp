@@ -18,7 +18,7 @@ cbias bench ibias 1p
 * blocks as wired in sawlume_core
 xbias ibias gbias d4 z y ibst ibuf vdd vss bias_mirrors
 vibf gbias g 0
-xfvf x y g gs d4 ibias vdd vss ccii_fvf
+xfvf x y g gs x d4 ibias vdd vss ccii_fvf
 
 * loop break at the ms gate, both injections off outside the loop-gain runs
 vinj gs g dc 0 ac 0

@@ -1,35 +1,0 @@
-sawlume slew-boost trip point and leakage against y
-.include $ROOT/benches/conditions.spice
-
-vdd vdd 0 {vdd}
-xibias ibias 0 bench_ibias
-vy y 0 dc {y_bias}
-vdiff x y dc 0
-vg g 0 dc 0.8
-vd4 d4 0 dc 1.0
-vz z 0 dc 0.85
-vbst ibst 0 dc 0.7
-vbuf ibuf 0 dc 0.7
-xbias ibias g d4 z y ibst ibuf vdd 0 bias_mirrors
-xfvf x y g g d4 ibias vdd 0 ccii_fvf
-
-.control
-option reltol=1e-5 abstol=1e-13
-save @m.xfvf.xmbo.msky130_fd_pr__pfet_01v8[id]
-dc vdiff -0.1 0.35 0.0005
-let boost = abs(@m.xfvf.xmbo.msky130_fd_pr__pfet_01v8[id])
-let x_trip = -1
-meas dc x_trip when boost=100n cross=1
-if x_trip < -0.05
-  echo "boost_trip: the boost never sources 100 nA into g"
-  quit 1
-end
-let trip_mv = 1e3 * x_trip
-
-* mbo current with x at y adds one for one to iz
-meas dc leak find boost at=0
-let leak_na = 1e9 * leak
-echo "trip_mv = $&trip_mv"
-echo "leak_na = $&leak_na"
-.endc
-.end
