@@ -15,9 +15,9 @@ cadc out 0 2p
 xdut vdd 0 ibias x y z out sawlume
 
 * 10 us plateaus with 100 ns edges, then laser turn-on and turn-off in one step with
-* 100 ns edges, the fastest that keeps x below 0.9 v at every corner, crossing and window end
+* 10 ns edges, the fastest edge that the datasheet states
 iph vdd pd pwl(0 10u 10u 10u 10.1u 50u 20u 50u 20.1u 200u 30u 200u 30.1u 500u
-+ 40u 500u 40.1u 100u 50u 100u 50.1u 10u 60u 10u 60.1u 500u 70u 500u 70.1u 10u 80u 10u)
++ 40u 500u 40.1u 100u 50u 100u 50.1u 10u 60u 10u 60.01u 500u 70u 500u 70.01u 10u 80u 10u)
 
 .control
 option reltol=1e-5 abstol=1e-13
