@@ -22,9 +22,10 @@ current far less than in a conveyor whose Z port is a simple mirror output.
 MS carries the follower bias and the photocurrent (Ibf + Ix). MZ shares its
 gate and, with its drain held at V(X), carries the same current. The matched
 Ibz is sourced into Z, so Iz = Ix. Ix is the current measured entering X and
-includes the current of the photodiode shunt. A slew boost in the FVF cell
-charges the gate node G from the supply when a fast laser turn-on lifts X
-above Y (see `Behaviour beyond the settled figures`_).
+includes the current of the photodiode shunt. A regulating X shunt in the
+FVF cell sinks the excess from X when a fast laser turn-on lifts X above Y,
+until MS has taken the photocurrent over (see `Behaviour beyond the settled
+figures`_).
 
 ::
 
@@ -39,7 +40,7 @@ above Y (see `Behaviour beyond the settled figures`_).
               |   MN4 diode, source Y      |       |   MZ, gate G, drain D     |
               |   M1 follower, source X    |       |   MC cascode, D to Z      |
               |   MS shunt, gate G, on X   |       | boost_amp                 |
-              |   slew boost, X against Y  |       |   X and D in, drives VC   |
+              |   X shunt, X against Y     |       |   X and D in, drives VC   |
               +----------------------------+       +------------+--------------+
                   ^ Ibf, Ibd      | Iby                         |
                   |               v                             |
@@ -137,7 +138,7 @@ IBIAS window say so in the generated table.
    * - IBIAS
      - 18 to 22 uA, from 10 MOhm and 1 pF
    * - Photocurrent
-     - 10 to 500 uA, edges of 100 ns or slower
+     - 10 to 500 uA, edges of 10 ns or slower
    * - Photodiode
      - Cathode at VDD, anode at X, modelled as a current source with 2 pF and
        a 10 MOhm shunt
@@ -157,7 +158,7 @@ IBIAS must flow before the photodiode is lit. With photocurrent and no IBIAS
 nothing sinks X. In ngspice X then rises to 9 to 14 V (the run with IBIAS
 5 us late in the startup bench, extracted core), because the bench
 photodiode has no junction. On silicon X will rise to the photodiode's own
-forward voltage above VDD. The slew boost is also held off while IBIAS is
+forward voltage above VDD. The X shunt is also held off while IBIAS is
 absent. Once IBIAS flows the conveyor recovers, as given under `Start-up with
 IBIAS late`_.
 
@@ -381,17 +382,19 @@ Behaviour beyond the settled figures
 Figures in this section are from the sign-off run described under
 `Performance`_ unless a paragraph names another run.
 
-Slew boost and laser turn-on
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+X shunt and laser turn-on
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Only Ibf charges the compensation network at G, which on its own would let a
-laser turn-on step throw X far above its bias. The slew boost compares X with
-Y through an lvt PMOS pair and, once X is far enough above Y, pulls G up from
-the supply. With X at Y it is off. The trip and the current into G were
-taken on the leaf schematics and the peak V(X) in the function bench on the
-extracted core. At each corner every row in the table is judged at both ends
-of the supply, temperature, Y and IBIAS ranges, except the first peak V(X)
-row, which is judged at the corners alone.
+laser turn-on step throw X far above its bias. The X shunt compares X with Y
+through an lvt PMOS pair and, past a dead band, sinks current from X in
+proportion to X - Y, up to about 0.7 mA. With X at Y its gate is held under
+0.1 V. The photocurrent that it sinks is not copied to Z, so Iz lags a fast
+edge instead of overshooting it, while Ibf brings MS up. The figures below
+were taken with ``signoff sim ... --schematic`` at tt, ss and ff, the trip,
+leakage and loop margin on the leaf schematics and the rest on the core's
+schematic. The trip and leakage rows are judged at both ends of the supply,
+temperature, Y and IBIAS ranges, and so is the second peak V(X) row.
 
 .. list-table::
    :header-rows: 1
@@ -401,34 +404,50 @@ row, which is judged at the corners alone.
      - Limit
      - Worst
      - Netlist
-   * - Slew-boost trip, X above Y (mV)
+   * - X shunt trip (1 uA out of X), X above Y (mV)
      - >= 25
-     - 35.3
+     - 74.5
      - leaf schematics
-   * - Slew-boost current into G with X at Y, also over 30 samples (nA)
-     - <= 10
-     - 2.2e-5
+   * - X shunt current with X at Y, also over 30 samples at tt (nA)
+     - <= 1
+     - 0.21
      - leaf schematics
-   * - Peak V(X), direct 10 to 500 uA steps, corners (V)
+   * - X shunt loop margin, shunt at 10 and 500 uA (degrees)
+     - >= 45
+     - 54.4
+     - leaf schematics
+   * - Peak V(X), direct 10 to 500 uA steps with 10 ns edges, corners (V)
      - <= 0.9
-     - 0.78
-     - extracted core
+     - 0.740
+     - core schematic
    * - Peak V(X), also at the supply, temperature and window ends (V)
      - <= 0.9
-     - 0.81
-     - extracted core
+     - 0.763
+     - core schematic
+   * - Peak Iz above the settled Ix after 100 ns, 300 ns and 1 us edges (%)
+     - <= 10
+     - 2.45
+     - core schematic
+   * - Iz below the settled 10 uA after the falling edges (%)
+     - <= 10
+     - -0.022
+     - core schematic
+   * - Least and greatest V(Z) during those edges (V)
+     - 0.7 to 1.0
+     - 0.712, 0.996
+     - core schematic
+   * - Settling to 1 % of Ix after each of those edges' end (us)
+     - <= 1
+     - 0.17
+     - core schematic
 
-Over those points the trip lies 35 to 55 mV above Y. The peak V(X) is taken in the function
-bench, whose last steps go straight from 10 to 500 uA and back with 100 ns
-edges, and its limit keeps at least 0.7 V of reverse bias on the photodiode
-at the lowest supply. Edges faster than 100 ns are outside the operating
+The peak V(X) is taken in the function bench, whose last steps go straight
+from 10 to 500 uA and back with 10 ns edges, and its limit keeps at least
+0.7 V of reverse bias on the photodiode at the lowest supply. The edge
+figures come from the edge bench, which steps between 10 and 500 uA with
+100 ns, 300 ns and 1 us edges. A negative dip means that Iz never fell below
+the settled level. Edges faster than 10 ns are outside the operating
 conditions.
-
-During a direct 10 to 500 uA step the slew boost fires in bursts, so Iz
-overshoots the photocurrent for some tens of nanoseconds. The peaks were 644
-to 886 uA against 500 uA at tt, ss and ff (function bench, extracted core,
-100 ns edges). The overshoot was recorded and has not been fixed. Every
-settled figure holds.
 
 Start-up with IBIAS late
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -603,10 +622,10 @@ is the row model_agreement, and the model's own transfer error over 10 to
 500 uA and Z from 0.7 to 1.0 V is the project row model_transfer. Both are
 in the table of figures above, from the sign-off run.
 
-The model does not carry the slew boost, the start-up, mismatch, a
+The model does not carry the X shunt, the start-up, mismatch, a
 dependence on IBIAS or Y, or any large-signal limit. Its step response is
-that of the fitted pole pair, so it does not show the Iz overshoot on direct
-10 to 500 uA steps. A longer record on the model alone, the transfer curve
+that of the fitted pole pair, so it does not show how Iz lags a direct
+10 to 500 uA step while the shunt holds X. A longer record on the model alone, the transfer curve
 at 200 currents and seven Z voltages and the step response across the
 range, is in the record "Behavioural model over the range" (``make model-record``). On
 the model alone, rising steps with 100 ns edges settle to 1 % within 104 to

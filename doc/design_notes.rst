@@ -183,6 +183,84 @@ Slew boost slowed by the drawn wiring
    all three 0.81 V over the corners, supply, temperature and window ends
    (``x_excursion_window`` on the extracted core).
 
+Slew boost overshooting the edge
+   The slew boost acted as a kicker. Once X passed Y by 35 to 55 mV it
+   charged G from the supply at full strength, so on a 100 ns turn-on edge it
+   fired, overshot and fired again: Iz peaked 29 to 77 % above Ix for 63 to
+   107 ns and Z fell to 0.59 V (``signoff run signoff/sawlume.toml``,
+   extracted core). A charge into G in proportion to X - Y closes a loop
+   through X and G with 17 to 28 degrees of margin, so the boost was replaced
+   by a regulating X shunt. Past a dead band it sinks current from X in
+   proportion to X - Y, up to a set maximum. Its loop has X as its only
+   integrator, and the photocurrent that it sinks is not copied, so Iz lags
+   the edge while Ibf brings MS up. No charge into G was needed. The shunt's
+   output is the port XS, joined to X in ``sawlume_core``, so that the
+   loop-gain bench can break it. The comparator, its mirror, MBO and the
+   keeper were removed.
+
+   The shunt is an lvt PMOS pair (MHX on X, MHY on Y, 10/0.5 each) on a
+   48 uA tail. MHY's drain is the sink gate SHUNT_GATE. MHX's current is
+   mirrored by MHQ onto MHP, 1.6 times wider, which pulls SHUNT_GATE down, so
+   the gate sits under 0.1 V with X at Y and rises only once MHY's current
+   exceeds 1.6 times MHX's. The gate drives the sink MHS (20/0.15) through its
+   diode MHM (1/0.15, ratio 20), and RH (50 kOhm) to VSS sets the gate's
+   impedance at small currents and holds it low without IBIAS.
+
+Shunt dead band from a fixed bleed
+   The first shunt subtracted a fixed current (an IBIAS mirror) from MHY's
+   drain and drove a 1 to 100 mirror. Its trip, taken as 1 uA out of X, came
+   at 124 to 144 mV above Y at tt, ss and ff, because the lvt pair sits in
+   moderate inversion at 10 uA a side and its current ratio moves by only
+   e in about 80 mV. The bleed, a long device in triode, also left the gate
+   at 53 to 85 mV with X at Y, so the sink leaked 1.4 nA at ff, 85 C. A pull
+   down mirrored from the X side (MHQ, MHP) both sharpens the knee and holds
+   the gate low. With MHQ and MHP at 4/1 and 6/1 the gate still sat at 0.19 V and
+   the sink leaked 2.3 nA at ff, 85 C; at L = 0.5 and 8/13 um it sits at
+   0.10 V. Figures from a study deck on the schematic, run with ngspice
+   outside the project at the three corners.
+
+Sink leakage
+   An nfet_01v8 able to sink the full scale leaks mostly through its drain
+   junction and channel at ff, 85 C with Vgs = 0 and Vds = 0.45 V: 0.35 nA at
+   100/0.5, 0.55 nA at 200/1 and 22 pA at 30/0.15 (a study deck on the
+   schematic, run outside the project). The sink is therefore 20/0.15. Its
+   leak with X at Y is 0.165 nA at most over the supply, temperature and
+   window ends at tt, and 0.017 nA at most over 30 mismatch samples
+   (``signoff sim signoff/sawlume.toml shunt_trip --corner tt``).
+
+Shunt loop margin at small currents
+   With a 1 to 100 mirror from MHM to MHS and nothing else on the gate, the
+   shunt's loop read 15.8 degrees with the shunt at 10 uA and 4.1 degrees at
+   500 uA (the loop bench of this section on a study copy, tt). At 10 uA MHM
+   carries 0.1 uA, so the gate's pole is slow, while the pair's gain near the
+   knee puts the crossover at 68 MHz. With the mirror at 1 to 40, a 0.2 pF
+   capacitor from X to the gate raised the 500 uA margin to 103 degrees but
+   left 10 uA at 23 degrees, because it slowed the gate further. RH to VSS makes the gate's
+   impedance 50 kOhm at small currents, the mirror went to 1 to 20 and the tail
+   to 48 uA, so that the sink still reaches 0.69 mA at ss, -40 C. The
+   margin then reads 62.5 degrees at tt (``signoff sim signoff/sawlume.toml
+   pm_shunt --corner tt``), and the supply current 0.268 mA (``idd``, same
+   form of command).
+
+Shunt loop read with the FVF loop closed
+   Holding G and GS together through the inductor left the FVF loop closed at
+   AC, so X's impedance fell towards zero at low frequency and the shunt's
+   loop gain started below 1 at 1 kHz, which the reader refuses. The bench
+   holds G and GS apart, each through 1 MH, so at AC the shunt's loop is
+   measured with M1, MS and the photodiode loading X.
+
+Fastest photocurrent edge with the shunt
+   A study deck on the schematic stepping straight from 10 to 500 uA and back
+   at tt, ss and ff, at both supplies and temperatures, with Y at 0.42, 0.43,
+   0.45 and 0.48 V and IBIAS at 18 and 22 uA, read at most 0.733 V on X with
+   30 ns edges and 0.754 V with 10 ns edges (ss, 1.62 V, -40 C, Y at 0.48 V).
+   At the three worst points 3 ns edges gave 0.822 V and 1 ns edges 0.854 V.
+   The stated fastest edge is 10 ns, and the function bench's direct steps
+   use it: peak V(X) reads 0.700, 0.673 and 0.740 V at tt, ss and ff, and
+   0.737, 0.721 and 0.763 V over the crossings and window ends
+   (``signoff sim signoff/sawlume.toml func --corner tt --schematic``, and
+   ss, ff).
+
 ccii_zout and boost_amp
 -----------------------
 

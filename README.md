@@ -20,7 +20,7 @@ resistance is multiplied by the stage's gain.
  Y ──────► ccii_fvf     MN4 diode (source Y, gate and drain D4)
  X ◄── PD   │           M1 follower (gate D4, source X, drain G)
             │           MS shunt (gate GS = G, drain X), RC at G, bypass at D4
-            │           slew boost: comparator on X against Y drives a PMOS into G
+            │           X shunt: sinks from X past a dead band of X - Y, output XS = X
             G
             ▼
  Z ◄────── ccii_zout    MZ (gate G, drain D), MC cascode (source D, drain Z, gate VC)
@@ -35,12 +35,14 @@ Iz = Ix. The photodiode shunt passes about 0.13 uA into X and is part of Ix, bec
 measured entering X.
 
 Only Ibf charges the compensation network at G, which on its own would let a laser turn-on
-step (10 to 500 uA in 100 ns) throw X far above its bias. A slew boost in `ccii_fvf` compares X
-with Y (a 1.5 to 1 lvt PMOS pair on a 24 uA tail) and, once X is 35 to 55 mV above Y (on the
-leaf schematics in the run of the results below), pulls
-KICK low so that MBO charges G from the supply. With X at Y it is off and passes well under a
-picoampere into G. MBE, in series with the comparator's pull-down and gated by IBIAS, and a
-keeper on KICK hold MBO off while IBIAS is absent.
+step throw X far above its bias. A regulating X shunt in `ccii_fvf` holds X instead. An lvt
+PMOS pair on a 48 uA tail compares X with Y, and the Y side's current, less 1.6 times the X
+side's, drives a 1 to 20 NMOS mirror whose output sinks from X. The shunt sinks 1 uA once X is
+76 to 87 mV above Y and up to about 0.7 mA further on; with X at Y its gate sits under 0.1 V and
+it sinks at most 0.17 nA (leaf schematics, `shunt_trip` at tt). The photocurrent that it sinks
+is not copied, so Iz lags a fast edge rather than overshooting it while Ibf brings MS up. A
+50 kOhm resistor holds the sink's gate low while IBIAS is absent. The shunt's output is the port
+XS, joined to X in `sawlume_core`, so that its loop can be broken on a bench.
 
 ## Operating conditions
 
@@ -50,7 +52,7 @@ keeper on KICK hold MBO off while IBIAS is absent.
 | Temperature | -40 to 85 C |
 | Y | 0.43 to 0.45 V, from 10 kOhm |
 | IBIAS | 18 to 22 uA, from 10 MOhm and 1 pF |
-| Photocurrent | 10 to 500 uA, edges of 100 ns or slower |
+| Photocurrent | 10 to 500 uA, edges of 10 ns or slower |
 | Z load | res_high_po W 1.41 um, L 1.0 um (about 505 Ohm) to a reference near 1.0 V |
 | OUT load | 2 pF |
 
@@ -96,16 +98,21 @@ tt. The project's own rows, from the same run:
 | Super-cascode side's own Rz (MOhm) | >= 300 | leaf schematics | 2405 |
 | Buffer output against Z, settled, and its ripple (mV) | <= 3 | extracted core | 0.12 |
 | Iz ripple on the settled plateaus (%) | <= 1.0 | extracted core | 5.4e-6 |
-| Peak V(X), direct 10 to 500 uA steps, corners (V) | <= 0.9 | extracted core | 0.78 |
-| Peak V(X), also at the supply, temperature and window ends (V) | <= 0.9 | extracted core | 0.81 |
+| Peak V(X), direct 10 to 500 uA steps with 10 ns edges, corners (V) | <= 0.9 | core schematic | 0.740 |
+| Peak V(X), also at the supply, temperature and window ends (V) | <= 0.9 | core schematic | 0.763 |
+| Peak Iz above the settled Ix after 100 ns, 300 ns and 1 us edges (%) | <= 10 | core schematic | see below |
+| Iz below the settled Ix after the falling edges (%) | <= 10 | core schematic | see below |
+| V(Z) during the edge runs (V) | 0.7 to 1.0 | core schematic | see below |
+| Settling to 1 % of Ix after each edge's end (us) | <= 1 | core schematic | see below |
 | Start-up over 30 samples, settled to its own level (us) | <= 20 | extracted core | 0.21 |
 | Start-up with IBIAS 5 us late, 30 samples (us) | <= 20 | extracted core | 7.01 |
 | OUT against Z after power-up, 30 samples, both runs (mV) | <= 3 | extracted core | 1.91 |
 | Least headroom margin, supply and temperature crossings (mV) | >= 0 | leaf schematics | 20.9 |
 | Least headroom margin, also at the window ends (mV) | >= 0 | leaf schematics | 14.9 |
 | FVF loop gain at 500 uA, where MS and MZ may be in triode (dB) | >= 40 | leaf schematics | 49.8 |
-| Slew-boost trip, X above Y, crossings and window ends (mV) | >= 25 | leaf schematics | 35.3 |
-| Slew-boost current into G with X at Y, also over 30 samples (nA) | <= 10 | leaf schematics | 2.2e-5 |
+| X shunt trip (1 uA), X above Y, crossings and window ends (mV) | >= 25 | leaf schematics | see below |
+| X shunt current with X at Y, also over 30 samples (nA) | <= 1 | leaf schematics | see below |
+| X shunt loop margin, shunt at 10 and 500 uA (degrees) | >= 45 | leaf schematics | see below |
 | Transfer error that the model predicts, Ix 10 to 500 uA, Z 0.7 to 1.0 V (%) | <= 1.0 | model | 0.044 |
 
 Over the 30 offset samples the Vx - Vy offset has a mean of -2.0 mV (the different Vds of M1
@@ -116,10 +123,9 @@ current and a gain error with what a two-point trim leaves, is recorded in
 supply, temperature and passives in `doc/crossings.rst` (`make crossings`). Rows and parts
 that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
-During a direct 10 to 500 uA step the slew boost fires in bursts, so Iz overshoots the
-photocurrent for some tens of nanoseconds (peaks of 644 to 886 uA against 500 uA at tt, ss and
-ff in the function bench of the same run, extracted core, 100 ns edges). Every settled figure
-holds.
+The X shunt replaced the slew boost after the run above, and the rows of the shunt and the
+edges come from `signoff sim ... --schematic` at tt, ss and ff, with the core as a schematic,
+until the drawn core follows. Their figures are in the design notes (section ccii_fvf).
 
 ## Cells
 
@@ -130,7 +136,7 @@ wire-load capacitors into `cells/lvs/`, and with them the core's LVS netlist
 
 | Cell | Ports | Contents |
 |---|---|---|
-| `ccii_fvf` | X Y G GS D4 IBIAS VDD VSS | M1, MN4, MS, RC at G, bypass at D4, slew boost |
+| `ccii_fvf` | X Y G GS XS D4 IBIAS VDD VSS | M1, MN4, MS, RC at G, bypass at D4, X shunt |
 | `ccii_zout` | G D Z VC VSS | MZ, MC |
 | `boost_amp` | INP INN OUT IB VDD VSS | folded gain stage with capacitor at VC |
 | `bias_mirrors` | IBIAS G D4 Z Y IBST IBUF VDD VSS | NMOS reference, PMOS low-voltage cascode sources, Y sink |
@@ -211,11 +217,13 @@ sign-off.
 | `rz` | DC copy at Z = 0.85 V, then the real part of the AC admittance into Z held at 0.7, 0.85 and 1.0 V, for sawlume, a leaf-wired twin with an ammeter on the Ibz cascode (the super-cascode side apart), and the baseline |
 | `bw` | AC photocurrent to Z current at 10 uA, with the low-frequency gain held within 1 % of one |
 | `pm_fvf`, `pm_boost`, `pm_buf` | double injection (Tian) at the MS gate, at VC and in the buffer feedback wire, at six currents |
+| `pm_shunt` | double injection at the X shunt's output with G and GS held through 1 MH and the photocurrent raised until the shunt carries 10 and 500 uA |
 | `idd` | supply current averaged from 20 to 30 us after power-up, photodiode dark |
-| `func` | photocurrent stepped 10, 50, 200, 500, 100, 10, then straight to 500 and back to 10 uA, 100 ns edges; settled error, ripple and peak V(X) |
+| `func` | photocurrent stepped 10, 50, 200, 500, 100, 10 uA with 100 ns edges, then straight to 500 and back to 10 uA with 10 ns edges; settled error, ripple and peak V(X) |
+| `edges` | photocurrent 10 to 500 uA and back with 100 ns, 300 ns and 1 us edges and 6 us plateaus; peak Iz over the settled Ix, dip under it, V(Z), settling to 1 % and peak V(X) |
 | `startup` | supply ramp over 10 us, photodiode lit at its end, a second circuit with IBIAS 5 us late; settling to Ix and to its own level, ripple, OUT - Z, Ix against the lit current |
 | `headroom` | leaf-wired; saturation margin of every matched device at Ix of 0, 10 and 500 uA and Z of 0.7 and 1.0 V, and the FVF loop gain at 500 uA |
-| `boost_trip` | leaf-wired; X swept against Y, the X - Y at which the slew boost sources 100 nA into G and its current with X at Y |
+| `shunt_trip` | leaf-wired; X swept against Y, the X - Y at which the X shunt sinks 1 uA from X and its current with X at Y |
 | `mismatch` | DC at 10 uA with Z at 0.85 V, signed Iz/Ix - 1, one mismatch sample a run |
 | `mismatch_range` | DC at 10, 100 and 500 uA, each sample's two-point fit; run by `make mismatch-range` only |
 | `buffer_offset` | the buffer alone on 2 pF, OUT - IN, one mismatch sample a run |
@@ -227,13 +235,14 @@ a two-pole loop whose phase margin is known and on the same loop with its inject
 which the reader must refuse, all in ngspice. `tests/test_model_va.py` compiles the model and
 holds it in ngspice to known DC, Rz and pole-pair answers.
 
-Four faults are planted by `signoff run`, each a patch applied to a copy:
+Five faults are planted by `signoff run`, each a patch applied to a copy:
 `tests/faults/buffer_inputs_swapped.patch` wires the buffer with its inputs swapped and must
 fail `startup_buffer`, `tests/faults/zout_cascode_gate_vss.patch` ties the MC gate to VSS and
 must fail `rz_copy`, `tests/faults/mz_length_short.patch` sizes MZ at L = 4 um in the schematic
 and in the layout alike and must fail the model's `model_transfer`, and
 `tests/faults/layout_mz_drain_on_x.patch` straps the MZ drains of the drawn array to X and must
-fail the core's LVS.
+fail the core's LVS, and `tests/faults/shunt_dead_band_lost.patch` draws the X shunt's pull-down
+equal to its diode, which collapses the dead band, and must fail `shunt_leak`.
 
 ## Records
 
