@@ -100,19 +100,19 @@ tt. The project's own rows, from the same run:
 | Iz ripple on the settled plateaus (%) | <= 1.0 | extracted core | 5.4e-6 |
 | Peak V(X), direct 10 to 500 uA steps with 10 ns edges, corners (V) | <= 0.9 | core schematic | 0.740 |
 | Peak V(X), also at the supply, temperature and window ends (V) | <= 0.9 | core schematic | 0.763 |
-| Peak Iz above the settled Ix after 100 ns, 300 ns and 1 us edges (%) | <= 10 | core schematic | see below |
-| Iz below the settled Ix after the falling edges (%) | <= 10 | core schematic | see below |
-| V(Z) during the edge runs (V) | 0.7 to 1.0 | core schematic | see below |
-| Settling to 1 % of Ix after each edge's end (us) | <= 1 | core schematic | see below |
+| Peak Iz above the settled Ix after 100 ns, 300 ns and 1 us edges (%) | <= 10 | core schematic | 2.45 |
+| Iz below the settled Ix after the falling edges (%) | <= 10 | core schematic | -0.022 |
+| V(Z) during the edge runs (V) | 0.7 to 1.0 | core schematic | 0.712 to 0.996 |
+| Settling to 1 % of Ix after each edge's end (us) | <= 1 | core schematic | 0.17 |
 | Start-up over 30 samples, settled to its own level (us) | <= 20 | extracted core | 0.21 |
 | Start-up with IBIAS 5 us late, 30 samples (us) | <= 20 | extracted core | 7.01 |
 | OUT against Z after power-up, 30 samples, both runs (mV) | <= 3 | extracted core | 1.91 |
 | Least headroom margin, supply and temperature crossings (mV) | >= 0 | leaf schematics | 20.9 |
 | Least headroom margin, also at the window ends (mV) | >= 0 | leaf schematics | 14.9 |
 | FVF loop gain at 500 uA, where MS and MZ may be in triode (dB) | >= 40 | leaf schematics | 49.8 |
-| X shunt trip (1 uA), X above Y, crossings and window ends (mV) | >= 25 | leaf schematics | see below |
-| X shunt current with X at Y, also over 30 samples (nA) | <= 1 | leaf schematics | see below |
-| X shunt loop margin, shunt at 10 and 500 uA (degrees) | >= 45 | leaf schematics | see below |
+| X shunt trip (1 uA), X above Y, crossings and window ends (mV) | >= 25 | leaf schematics | 74.5 |
+| X shunt current with X at Y, also over 30 samples (nA) | <= 1 | leaf schematics | 0.21 |
+| X shunt loop margin, shunt at 10 and 500 uA (degrees) | >= 45 | leaf schematics | 54.4 |
 | Transfer error that the model predicts, Ix 10 to 500 uA, Z 0.7 to 1.0 V (%) | <= 1.0 | model | 0.044 |
 
 Over the 30 offset samples the Vx - Vy offset has a mean of -2.0 mV (the different Vds of M1
@@ -123,9 +123,10 @@ current and a gain error with what a two-point trim leaves, is recorded in
 supply, temperature and passives in `doc/crossings.rst` (`make crossings`). Rows and parts
 that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
-The X shunt replaced the slew boost after the run above, and the rows of the shunt and the
-edges come from `signoff sim ... --schematic` at tt, ss and ff, with the core as a schematic,
-until the drawn core follows. Their figures are in the design notes (section ccii_fvf).
+The X shunt replaced the slew boost after the run above. The rows of the shunt, the edges and
+peak V(X) therefore come from `signoff sim signoff/sawlume.toml BENCH --corner tt,ss,ff
+--schematic`, with the core as a schematic, until the drawn core follows. A negative dip means
+that Iz never fell below the settled level.
 
 ## Cells
 
