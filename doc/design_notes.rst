@@ -223,10 +223,16 @@ Sink leakage
    An nfet_01v8 able to sink the full scale leaks mostly through its drain
    junction and channel at ff, 85 C with Vgs = 0 and Vds = 0.45 V: 0.35 nA at
    100/0.5, 0.55 nA at 200/1 and 22 pA at 30/0.15 (a study deck on the
-   schematic, run outside the project). The sink is therefore 20/0.15. Its
-   leak with X at Y is 0.165 nA at most over the supply, temperature and
-   window ends at tt, and 0.017 nA at most over 30 mismatch samples
-   (``signoff sim signoff/sawlume.toml shunt_trip --corner tt``).
+   schematic, run outside the project). The sink is therefore 20/0.15. With X
+   at Y it sinks at most 0.165, 0.143 and 0.206 nA at tt, ss and ff over the
+   supply, temperature and window ends, and 0.017 nA at most over 30 mismatch
+   samples at tt, while the trip lies 74.5 to 89.0 mV above Y (``signoff sim
+   signoff/sawlume.toml shunt_trip --corner tt``, and ss, ff). With Y at 0.42
+   and 0.48 V the trip is at least 74.4 mV and the leak at most 0.220 nA
+   (the same bench with ``--corner tt,ss,ff --samples 0 --at y_bias=0.42,0.48``
+   and the supply, temperature and IBIAS ends). With IBIAS at zero the sink's
+   gate sits at 0.2 mV and the sink passes 19 pA with X 0.3 V above Y at ff,
+   85 C (a study deck on the schematic, run outside the project).
 
 Shunt loop margin at small currents
    With a 1 to 100 mirror from MHM to MHS and nothing else on the gate, the
