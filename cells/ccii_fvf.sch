@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 1620 -630 0 1 {name=lMHTs lab=VDD}
 C {devices/lab_pin.sym} 1580 -600 0 0 {name=lMHTg lab=SHUNT_BIAS}
 C {devices/lab_pin.sym} 1620 -570 0 1 {name=lMHTd lab=SHUNT_TAIL}
 C {devices/lab_pin.sym} 1620 -600 0 1 {name=lMHTb lab=VDD}
-T {48 ua tail: 20 times its excess over rh is the sink full scale, 0.69 ma at ss, -40 c} 1660 -650 0 0 0.2 0.2 {}
+T {48 ua tail: through the 1 to 20 mirror the sink reaches 0.69 ma at ss, -40 c} 1660 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -350 0 0 {name=MHX L=0.5 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -380 0 1 {name=lMHXs lab=SHUNT_TAIL}
 C {devices/lab_pin.sym} 980 -350 0 0 {name=lMHXg lab=X}
@@ -98,7 +98,7 @@ C {devices/lab_pin.sym} 1320 -130 0 1 {name=lMHSd lab=XS}
 C {devices/lab_pin.sym} 1280 -100 0 0 {name=lMHSg lab=SHUNT_GATE}
 C {devices/lab_pin.sym} 1320 -70 0 1 {name=lMHSs lab=VSS}
 C {devices/lab_pin.sym} 1320 -100 0 1 {name=lMHSb lab=VSS}
-T {l 0.15 leaks least when off (0.18 na at ff, 85 c); w 20 for 0.69 ma} 1360 -150 0 0 0.2 0.2 {}
+T {l 0.15 leaks least when off (0.21 na at ff, 85 c); w 20 for 0.69 ma} 1360 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 -100 0 0 {name=RH W=0.35 L=48 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1600 -130 0 1 {name=lRHp lab=SHUNT_GATE}
 C {devices/lab_pin.sym} 1600 -70 0 1 {name=lRHm lab=VSS}
