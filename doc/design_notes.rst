@@ -204,7 +204,9 @@ Slew boost overshooting the edge
    the gate sits under 0.1 V with X at Y and rises only once MHY's current
    exceeds 1.6 times MHX's. The gate drives the sink MHS (20/0.15) through its
    diode MHM (1/0.15, ratio 20), and RH (50 kOhm) to VSS sets the gate's
-   impedance at small currents and holds it low without IBIAS.
+   impedance at small currents and holds it low without IBIAS. The study
+   decks named in the entries below ran with ngspice outside the project at
+   tt, ss and ff, with the passives' parameter set at nominal.
 
 Shunt dead band from a fixed bleed
    The first shunt subtracted a fixed current (an IBIAS mirror) from MHY's
@@ -216,8 +218,11 @@ Shunt dead band from a fixed bleed
    down mirrored from the X side (MHQ, MHP) both sharpens the knee and holds
    the gate low. With MHQ and MHP at 4/1 and 6/1 the gate still sat at 0.19 V and
    the sink leaked 2.3 nA at ff, 85 C; at L = 0.5 and 8/13 um it sits at
-   0.10 V. Figures from a study deck on the schematic, run with ngspice
-   outside the project at the three corners.
+   0.10 V (study deck). Drawn equal to MHQ, MHP lets the sink pass up to
+   58.2 nA with X at Y and the trip fall to 23.1 mV (``signoff sim
+   signoff/sawlume.toml shunt_trip --corner tt`` on a copy with
+   ``tests/faults/shunt_dead_band_lost.patch``, against 0.165 nA and 76.2 mV
+   on the same copy without it).
 
 Sink leakage
    An nfet_01v8 able to sink the full scale leaks mostly through its drain
