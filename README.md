@@ -259,7 +259,7 @@ range and writes `doc/model_record.rst`.
 The sign-off tool `signoff` is needed; it is installed on the project's machines together
 with ngspice, xschem, Magic, Netgen, KLayout, OpenVAF and the SKY130 kit under `$PDK_ROOT`. Only a run
 whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the
-run ends with `SIGNOFF OPEN`. `signoff/pending` is empty now, and `signoff run --release` on
+run ends with `SIGNOFF OPEN`. `signoff/pending` holds one entry, the drawn core, which predates the X shunt. Before the shunt, `signoff/pending` was empty, and `signoff run --release` on
 `signoff/core.toml` and `signoff/sawlume.toml`, run on a clean clone after `.ci/run`, ended
 with `SIGNOFF PASS` for both.
 
