@@ -270,7 +270,10 @@ Fastest photocurrent edge with the shunt
    use it: peak V(X) reads 0.700, 0.673 and 0.740 V at tt, ss and ff, and
    0.737, 0.721 and 0.763 V over the crossings and window ends
    (``signoff sim signoff/sawlume.toml func --corner tt --schematic``, and
-   ss, ff).
+   ss, ff). With Y at 0.42 and 0.48 V it reads at most 0.783 V, at ff,
+   1.62 V, 85 C, Y at 0.48 V and IBIAS at 18 uA (the same bench with
+   ``--corner tt,ss,ff --samples 0 --at y_bias=0.42,0.48`` and the supply,
+   temperature and IBIAS ends).
 
 ccii_zout and boost_amp
 -----------------------
