@@ -30,7 +30,7 @@ rhold hold hold_g 1e12
 lhold hold_g g 1e6
 rhold_s hold hold_s 1e12
 lhold_s hold_s gs 1e6
-.end
+
 * double injection at loop_a (the shunt's output) and x, the shunt at 10 and 500 ua
 .control
 option reltol=1e-5 abstol=1e-13
@@ -75,3 +75,4 @@ foreach target 10e-6 500e-6
   alter @iinj[acmag] = 0
 end
 .endc
+.end
