@@ -9,7 +9,7 @@ CORE_LEAVES := ccii_fvf ccii_zout boost_amp bias_mirrors
 LVS_NETLISTS := $(CORE_LEAVES:%=cells/lvs/%.spice) cells/lvs/sawlume_core.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup wire-loads netlists lvs-netlists layout model check-netlists unit tt signoff pending plots plots-check test crossings mismatch-range model-record layout-plot clean
+.PHONY: all setup wire-loads netlists lvs-netlists layout model check-netlists unit tt signoff pending plots plots-check test crossings mismatch-range sensitivity model-record layout-plot clean
 
 all: netlists
 
@@ -100,6 +100,10 @@ crossings: layout
 
 mismatch-range: layout
 	$(PYTHON) records/mismatch_range.py -j 4
+
+# threshold sensitivities need the schematic's device names
+sensitivity:
+	$(PYTHON) records/sensitivity.py -j 1
 
 model-record: layout model
 	$(PYTHON) records/model_record.py -j 2
