@@ -30,19 +30,19 @@ C {devices/lab_pin.sym} 680 -100 0 0 {name=l10 lab=GS}
 C {devices/lab_pin.sym} 720 -70 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 720 -100 0 1 {name=l12 lab=VSS}
 T {matched to mz; w/l 16 holds the g floor, 400 um2 the random error} 760 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 100 200 0 0 {name=RC W=1.41 L=2.2 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 200 0 0 {name=RC W=1.41 L=2.8 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 100 170 0 1 {name=l13 lab=G}
 C {devices/lab_pin.sym} 100 230 0 1 {name=l14 lab=RC}
 C {devices/lab_pin.sym} 80 200 0 0 {name=l15 lab=VSS}
-T {about 0.7 kohm: zero for the 500 ua margin at ss} 140 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=CC model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+T {about 0.9 kohm: zero for the 200 and 500 ua margin at ff with the smaller cc} 140 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=CC model=cap_mim_m3_1 W=56 L=56 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 170 0 1 {name=l16 lab=RC}
 C {devices/lab_pin.sym} 400 230 0 1 {name=l17 lab=VSS}
-T {7.2 pf beside the ms and mz gates: 67 deg at ff, 7.2 mhz bw} 440 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 200 0 0 {name=CB model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+T {6.3 pf beside 4.2 pf of ms and mz gate: 67 deg at ff, 8.1 mhz bw at ss} 440 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 200 0 0 {name=CB model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 170 0 1 {name=l18 lab=D4}
 C {devices/lab_pin.sym} 700 230 0 1 {name=l19 lab=VSS}
-T {1.8 pf: holds d4 against cgs of m1} 740 150 0 0 0.2 0.2 {}
+T {5 pf: holds d4 against cgs of m1, buys back the margin of the smaller cc} 740 150 0 0 0.2 0.2 {}
 T {slew boost: a comparator trips when x rises about 50 mv above y and mbo charges g} 1000 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -600 0 0 {name=MBD L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -630 0 1 {name=lMBDs lab=VDD}

@@ -77,30 +77,36 @@ FVF margin with the wider M1
 Random error at 10 uA
    On the first cut ``signoff sim signoff/sawlume.toml mismatch --corner tt
    --samples 100`` read a sigma of 2.58 % for Iz/Ix - 1 at 10 uA. Its split by
-   source was taken from a study deck run outside the project at tt that moves
-   each device's threshold by 1 mV through ``delvto`` and scales the change in
-   Iz/Ix - 1 by the kit's Pelgrom sigma for that device (the kit's mismatch is
-   a threshold shift only, so the sum of squares is the expected sigma).
+   source is the mismatch sensitivity record (``make sensitivity``, schematic,
+   tt), which raises each MOSFET's threshold by 1 mV through ``delvto``, scales
+   the change in Iz/Ix - 1 by the kit's threshold sigma for that device, and
+   sums in quadrature. The kit's mismatch is a threshold shift only, so the sum
+   is the expected sigma. The first-cut column is from the same method in a
+   study deck run before the record existed.
 
    ==================  ==========  =====
    Source              first cut   final
    ==================  ==========  =====
-   MS/MZ               2.50 %      1.03 %
+   MS/MZ               2.50 %      1.00 %
    MPF/MPZ             1.24 %      0.62 %
    MCF/MCZ             0.01 %      0.02 %
    boost_amp           0.12 %      0.06 %
    others              < 0.01 %    < 0.01 %
-   total (expected)    2.79 %      1.21 %
+   total (expected)    2.79 %      1.18 %
    ==================  ==========  =====
 
    MS and MZ went from 80 to 400 um2 each and MPF, MPZ and MPD from 216 to
-   864 um2. On the schematic the mismatch row then read 1.38 % on its fixed
-   seeds, two standard errors of a 100-sample sigma above the expected 1.21 %,
-   which missed the project's stretch row at 1.3 % on that draw. Any change
-   of the device list redraws every sample: the same sizes read 1.10 % before
-   the two slew-boost devices below were added, and the extracted core, whose
-   fingers are separate devices, reads 1.28 % (``signoff run
-   signoff/sawlume.toml``).
+   864 um2. The study deck gave 1.21 % for the final sizes. The record reads
+   1.18 %, because it also applies the kit's width and length factor on the
+   nfet_01v8 threshold, which is 0.972 for MS and MZ at 80/5. On the schematic
+   the mismatch row read 1.38 % on its fixed seeds, two standard errors of a
+   100-sample sigma above the expected figure, which missed the project's
+   stretch row at 1.3 % on that draw. Any change of the device list redraws
+   every sample: the same sizes read 1.10 % before the two slew-boost devices
+   below were added, and the extracted core, whose fingers are separate
+   devices, reads 1.28 % (``signoff run signoff/sawlume.toml``). Changes to
+   the design are therefore judged on the record's sum and not on a sample
+   set.
 
 Slew boost after the resize
    The larger G (7.2 pF of MIM beside 800 um2 of MS and MZ gate) let X reach
@@ -182,6 +188,49 @@ Slew boost slowed by the drawn wiring
    TRIP. With the first two changes alone the worst peak was 0.99 V, and with
    all three 0.81 V over the corners, supply, temperature and window ends
    (``x_excursion_window`` on the extracted core).
+
+Bandwidth lost to the MS and MZ gates
+   The current-gain bandwidth at 10 uA fell from 11.6 MHz on the first cut to
+   6.80 MHz on the extracted core, and to 5.37 MHz at ss, 1.62 V, 85 C, mostly
+   because the 4.2 pF of MS and MZ gate for the random error sits on G beside
+   CC. The schematic read 5.72 MHz at that crossing (``signoff sim
+   records/crossings.toml bw --corner ss_1v62_85c --schematic``). A smaller CC
+   lets those gates carry more of the compensation, and it changes no device
+   in the DC path, so the random error stays at the record's 1.18 % (``make
+   sensitivity`` before and after). CC alone cost the FVF margin at the fast
+   and cold end, where the loop crosses highest at 200 and 500 uA. A longer RC
+   moves the zero down for those currents, and a larger D4 bypass lowers the
+   pole of Cgs(M1) at D4 and gives back one to two degrees. The study runs
+   below edited the netlists of ccii_fvf and read ``bw`` at ss_1v62_85c and
+   ``pm_fvf`` at tt, ss, ff, ff_1v62_m40c and ss_passives_low on the
+   schematic, the worst of which is given.
+
+   ===========  ==========  ==========  =================  ====================
+   CC (um)      RC L (um)   CB (um)     bw, ss_1v62_85c    least pm_fvf
+   ===========  ==========  ==========  =================  ====================
+   60 x 60      2.2         30 x 30     5.72 MHz           63.0 (ff_1v62_m40c)
+   50 x 50      2.2         30 x 30     8.00 MHz           54.7 (ff_1v62_m40c)
+   55 x 55      2.2         30 x 30     6.74 MHz           58.9 (ff_1v62_m40c)
+   55 x 55      2.8         40 x 40     6.51 MHz           60.9 (ff_1v62_m40c)
+   57 x 57      2.8         50 x 50     6.04 MHz           63.1 (ff_1v62_m40c)
+   56 x 56      2.8         50 x 50     6.24 MHz           62.3 (ff_1v62_m40c)
+   ===========  ==========  ==========  =================  ====================
+
+   The core's schematic in sign-off is its LVS netlist, so a study edit must
+   reach ``cells/lvs`` as well, or the bandwidth deck reads the old core.
+
+   The last row was kept. On the schematic (``signoff sim
+   signoff/sawlume.toml bw pm_fvf --corner tt,ss,ff --schematic`` and the
+   same two benches at every crossing of ``records/crossings.toml``) the
+   bandwidth went from 7.28, 7.44 and 7.38 MHz to 7.88, 8.10 and 7.94 MHz at
+   tt, ss and ff, and at the three slowest crossings (ss at 1.62 and 1.98 V,
+   85 C, and ff with passives high) from 5.72 to 5.73 MHz to 6.24 to 6.26 MHz,
+   9 % more. The least FVF margin at tt, ss and ff went from 66.9 (ff) to 67.0
+   degrees (ss), and over the crossings from 63.0 to 62.3 degrees at ff,
+   1.62 V, -40 C. The MIM area grows by 1,140 um2. On the drawn core the
+   schematic-to-extracted loss was 6.6 % at tt, which would put the
+   ss_1v62_85c crossing near 5.8 MHz once the core is redrawn. That figure is
+   an estimate, and the extraction has not been run on these sizes.
 
 ccii_zout and boost_amp
 -----------------------
@@ -423,6 +472,15 @@ Source returns and sense paths of MS and MZ
    gap. The ss figures came from the deck without MBH, because a plain ngspice
    operating point at ss, -40 C with the kit's combined library stopped on a
    parameter check of MBH (Pclm not positive); MBH carries picoamperes there.
+
+MIM plates counted as wiring
+   Magic's extraction counts the overlap of a MIM's top and bottom plates as
+   wiring capacitance on top of the device itself, about 79 fF for a 30 x 30
+   um cap_mim_m3_1. The nodes that carry MIM (G through RC, D4, VC) therefore
+   read slightly slow in every extracted figure, and about 0.28 MHz of the
+   extracted bandwidth at 10 uA (6.80 MHz at tt in ``signoff run
+   signoff/sawlume.toml``) is this artefact, not the circuit. The layout is
+   not trimmed for it.
 
 Behavioural model
 -----------------

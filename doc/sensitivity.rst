@@ -12,7 +12,8 @@ evaluated at the device's W and L for a unit mismatch draw, with the
 matching constants ``sw_mm_vth0_*`` of the kit's global parameters. Poly
 resistors and MIM capacitors also carry mismatch in the kit and are not
 in this sum. The device list is taken from the schematic netlists, and a
-device that the bench did not shift fails the record.
+device that the bench did not shift fails the record. Changes below
+about 1e-8 %/mV are at the resolution of the solver.
 
 Iz/Ix - 1 at the bias point reads 0.01682 %, and the expected
 sigma of Iz/Ix - 1 at 10 uA is 1.18 %.
@@ -62,33 +63,33 @@ ccii_fvf      M1      nfet_01v8_lvt  240/1     0.352           3.35e-05   1.18e-
 bias_mirrors  MNRC    nfet_01v8_lvt  60/1      0.704           -1.66e-05  1.17e-05   9.79e-09
 ccii_fvf      MN4     nfet_01v8_lvt  240/1     0.352           -3.3e-05   1.16e-05   9.71e-09
 bias_mirrors  MCR     pfet_01v8_lvt  60/3      0.812           -5.8e-06   4.71e-06   1.59e-09
-bias_mirrors  MNYC    nfet_01v8_lvt  60/1      0.704           -3.4e-06   2.4e-06    4.13e-10
-boost_amp     MPB2    pfet_01v8_lvt  12/4      1.572           4.69e-07   7.37e-07   3.9e-11
-boost_amp     MBC     nfet_01v8      0.42/6    3.352           2.09e-07   7e-07      3.52e-11
-bias_mirrors  MCD     pfet_01v8_lvt  120/3     0.574           -9.44e-07  5.42e-07   2.11e-11
-bias_mirrors  MCS     pfet_01v8_lvt  60/3      0.812           6.34e-07   5.15e-07   1.9e-11
-ccii_fvf      MBU     pfet_01v8_lvt  1/4       5.445           -6.88e-09  3.75e-08   1.01e-13
-ccii_fvf      MBD     pfet_01v8_lvt  2/4       3.850           -5.4e-09   2.08e-08   3.11e-14
-ccii_fvf      MBK     nfet_01v8_lvt  2/0.5     5.456           -1.9e-09   1.04e-08   7.71e-15
-ccii_fvf      MBX     pfet_01v8_lvt  9/1       3.630           -2.1e-09   7.61e-09   4.16e-15
-ccii_fvf      MBT     pfet_01v8_lvt  12/4      1.572           -3.67e-09  5.77e-09   2.39e-15
-ccii_fvf      MBO     pfet_01v8      12/0.5    2.391           -2.32e-09  5.55e-09   2.21e-15
-ccii_fvf      MBY     pfet_01v8_lvt  6/1       4.446           -1.23e-09  5.47e-09   2.15e-15
-buffer        M5      pfet_01v8_lvt  112/1     1.029           -3.6e-09   3.7e-09    9.83e-16
-ccii_fvf      MBS     nfet_01v8      3.2/4     0.988           -2.91e-09  2.88e-09   5.94e-16
-buffer        M3      pfet_01v8_lvt  32/4      0.963           -1.78e-09  1.71e-09   2.1e-16
-buffer        M2      nfet_01v8_lvt  128/2     0.341           -4.51e-09  1.54e-09   1.7e-16
-ccii_fvf      MBE     nfet_01v8      32/1      0.610           -2.5e-09   1.52e-09   1.67e-16
-buffer        M4      pfet_01v8_lvt  32/4      0.963           -1.38e-09  1.33e-09   1.26e-16
-ccii_fvf      MBH     pfet_01v8      0.42/20   2.021           6.39e-10   1.29e-09   1.2e-16
-buffer        MT      nfet_01v8      40/2      0.373           -3.39e-09  1.26e-09   1.14e-16
-buffer        MB      nfet_01v8      40/2      0.373           -3.3e-09   1.23e-09   1.09e-16
-buffer        M1      nfet_01v8_lvt  128/2     0.341           -3.6e-09   1.23e-09   1.08e-16
-ccii_fvf      MBM     nfet_01v8      24/2      0.484           -2.39e-09  1.16e-09   9.62e-17
-ccii_fvf      MBL     nfet_01v8      24/2      0.484           -1.93e-09  9.35e-10   6.27e-17
-bias_mirrors  MCU     pfet_01v8_lvt  60/3      0.812           -8.37e-10  6.79e-10   3.31e-17
-bias_mirrors  MPU     pfet_01v8      72/6      0.282           7.03e-10   1.98e-10   2.82e-18
-buffer        M6      nfet_01v8      320/2     0.131           -6.23e-10  8.16e-11   4.78e-19
+bias_mirrors  MNYC    nfet_01v8_lvt  60/1      0.704           -3.4e-06   2.39e-06   4.12e-10
+boost_amp     MPB2    pfet_01v8_lvt  12/4      1.572           4.7e-07    7.38e-07   3.91e-11
+boost_amp     MBC     nfet_01v8      0.42/6    3.352           2.1e-07    7.05e-07   3.57e-11
+bias_mirrors  MCD     pfet_01v8_lvt  120/3     0.574           -9.49e-07  5.44e-07   2.13e-11
+bias_mirrors  MCS     pfet_01v8_lvt  60/3      0.812           6.37e-07   5.17e-07   1.92e-11
+ccii_fvf      MBY     pfet_01v8_lvt  6/1       4.446           -4.43e-09  1.97e-08   2.79e-14
+ccii_fvf      MBU     pfet_01v8_lvt  1/4       5.445           -3.39e-09  1.85e-08   2.45e-14
+ccii_fvf      MBK     nfet_01v8_lvt  2/0.5     5.456           -2.49e-09  1.36e-08   1.33e-14
+ccii_fvf      MBX     pfet_01v8_lvt  9/1       3.630           -2.44e-09  8.84e-09   5.62e-15
+ccii_fvf      MBO     pfet_01v8      12/0.5    2.391           -3.55e-09  8.49e-09   5.17e-15
+ccii_fvf      MBH     pfet_01v8      0.42/20   2.021           -3.82e-09  7.72e-09   4.28e-15
+bias_mirrors  MCU     pfet_01v8_lvt  60/3      0.812           -5.81e-09  4.72e-09   1.6e-15
+buffer        M5      pfet_01v8_lvt  112/1     1.029           -4.19e-09  4.31e-09   1.34e-15
+ccii_fvf      MBD     pfet_01v8_lvt  2/4       3.850           -8.2e-10   3.16e-09   7.16e-16
+ccii_fvf      MBS     nfet_01v8      3.2/4     0.988           -2.32e-09  2.29e-09   3.78e-16
+ccii_fvf      MBT     pfet_01v8_lvt  12/4      1.572           -1.3e-09   2.04e-09   2.99e-16
+bias_mirrors  MPU     pfet_01v8      72/6      0.282           -5.86e-09  1.65e-09   1.96e-16
+ccii_fvf      MBE     nfet_01v8      32/1      0.610           -2.39e-09  1.46e-09   1.53e-16
+buffer        M3      pfet_01v8_lvt  32/4      0.963           -1.36e-09  1.31e-09   1.24e-16
+buffer        MT      nfet_01v8      40/2      0.373           -3.44e-09  1.28e-09   1.18e-16
+buffer        M2      nfet_01v8_lvt  128/2     0.341           -3.35e-09  1.14e-09   9.4e-17
+ccii_fvf      MBL     nfet_01v8      24/2      0.484           -2.34e-09  1.13e-09   9.2e-17
+buffer        M1      nfet_01v8_lvt  128/2     0.341           -2.53e-09  8.61e-10   5.32e-17
+buffer        MB      nfet_01v8      40/2      0.373           -1.08e-09  4.04e-10   1.17e-17
+buffer        M4      pfet_01v8_lvt  32/4      0.963           -2.16e-10  2.08e-10   3.1e-18
+ccii_fvf      MBM     nfet_01v8      24/2      0.484           -4.19e-10  2.03e-10   2.95e-18
+buffer        M6      nfet_01v8      320/2     0.131           -1.37e-09  1.8e-10    2.31e-18
 ============  ======  =============  ========  ==============  =========  =========  =========
 total                                                                     1.18       100
 ============  ======  =============  ========  ==============  =========  =========  =========

@@ -7,9 +7,9 @@ XM1 G D4 X VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=240 nf=24 ad='int((nf+1)/2) * W
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMS X GS VSS VSS sky130_fd_pr__nfet_01v8 L=5 W=80 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XRC RC G VSS sky130_fd_pr__res_high_po W=1.41 L=2.2 mult=1 m=1
-XCC RC VSS sky130_fd_pr__cap_mim_m3_1 W=60 L=60 MF=1 m=1
-XCB D4 VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+XRC RC G VSS sky130_fd_pr__res_high_po W=1.41 L=2.8 mult=1 m=1
+XCC RC VSS sky130_fd_pr__cap_mim_m3_1 W=56 L=56 MF=1 m=1
+XCB D4 VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
 XMBD BOOST_PBIAS BOOST_PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMBT BOOST_TAIL BOOST_PBIAS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=12 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
