@@ -38,6 +38,8 @@ set devices = ( $devices xcore.xboost.xmip.msky130_fd_pr__pfet_01v8_lvt xcore.xb
 set devices = ( $devices xcore.xboost.xmn1.msky130_fd_pr__nfet_01v8 xcore.xboost.xmn2.msky130_fd_pr__nfet_01v8 )
 set devices = ( $devices xcore.xboost.xmnc1.msky130_fd_pr__nfet_01v8 xcore.xboost.xmnc2.msky130_fd_pr__nfet_01v8 )
 set devices = ( $devices xcore.xboost.xmpb2.msky130_fd_pr__pfet_01v8_lvt xcore.xboost.xmbc.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices xcore.xboost.xmb2.msky130_fd_pr__nfet_01v8 xcore.xboost.xmr.msky130_fd_pr__pfet_01v8_lvt )
+set devices = ( $devices xcore.xboost.xmk.msky130_fd_pr__pfet_01v8_lvt )
 set devices = ( $devices xcore.xbias.xmnr.msky130_fd_pr__nfet_01v8 xcore.xbias.xmnrc.msky130_fd_pr__nfet_01v8_lvt )
 set devices = ( $devices xcore.xbias.xmny.msky130_fd_pr__nfet_01v8 xcore.xbias.xmnyc.msky130_fd_pr__nfet_01v8_lvt )
 set devices = ( $devices xcore.xbias.xmnp.msky130_fd_pr__nfet_01v8 xcore.xbias.xmnpc.msky130_fd_pr__nfet_01v8_lvt )

@@ -98,34 +98,59 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 100 700 0 0 {name=CC W=6 L=6 MF=1 model=cap_mi
 C {devices/lab_pin.sym} 100 670 0 0 {name=l57 lab=OUT}
 C {devices/lab_pin.sym} 100 730 0 0 {name=l58 lab=VSS}
 T {ugf 28 to 39 mhz, under a quarter of the fold pole} 40 745 0 0 0.2 0.2 {}
-T {wire loads written by cells/wire_loads.py: 2 fF + 1 fF a terminal, + 10 fF on a port} 0 915 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 995 0 0 {name=Cw_F1 value=5f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 0 965 0 0 {name=pw_F1_p lab=F1}
-C {devices/lab_pin.sym} 0 1025 0 0 {name=pw_F1_m lab=VSS}
-C {devices/capa.sym} 100 995 0 0 {name=Cw_F2 value=5f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 100 965 0 0 {name=pw_F2_p lab=F2}
-C {devices/lab_pin.sym} 100 1025 0 0 {name=pw_F2_m lab=VSS}
-C {devices/capa.sym} 200 995 0 0 {name=Cw_IB value=15f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 200 965 0 0 {name=pw_IB_p lab=IB}
-C {devices/lab_pin.sym} 200 1025 0 0 {name=pw_IB_m lab=VSS}
-C {devices/capa.sym} 300 995 0 0 {name=Cw_INN value=13f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 300 965 0 0 {name=pw_INN_p lab=INN}
-C {devices/lab_pin.sym} 300 1025 0 0 {name=pw_INN_m lab=VSS}
-C {devices/capa.sym} 400 995 0 0 {name=Cw_INP value=13f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 400 965 0 0 {name=pw_INP_p lab=INP}
-C {devices/lab_pin.sym} 400 1025 0 0 {name=pw_INP_m lab=VSS}
-C {devices/capa.sym} 500 995 0 0 {name=Cw_NG value=6f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 500 965 0 0 {name=pw_NG_p lab=NG}
-C {devices/lab_pin.sym} 500 1025 0 0 {name=pw_NG_m lab=VSS}
-C {devices/capa.sym} 600 995 0 0 {name=Cw_OUT value=15f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 600 965 0 0 {name=pw_OUT_p lab=OUT}
-C {devices/lab_pin.sym} 600 1025 0 0 {name=pw_OUT_m lab=VSS}
-C {devices/capa.sym} 700 995 0 0 {name=Cw_TAIL value=5f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 700 965 0 0 {name=pw_TAIL_p lab=TAIL}
-C {devices/lab_pin.sym} 700 1025 0 0 {name=pw_TAIL_m lab=VSS}
-C {devices/capa.sym} 800 995 0 0 {name=Cw_VBP value=9f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 800 965 0 0 {name=pw_VBP_p lab=VBP}
-C {devices/lab_pin.sym} 800 1025 0 0 {name=pw_VBP_m lab=VSS}
-C {devices/capa.sym} 900 995 0 0 {name=Cw_VCN value=7f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 900 965 0 0 {name=pw_VCN_p lab=VCN}
-C {devices/lab_pin.sym} 900 1025 0 0 {name=pw_VCN_m lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 500 0 0 {name=MB2 L=2 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1160 470 0 0 {name=l59 lab=CEILING}
+C {devices/lab_pin.sym} 1120 500 0 0 {name=l60 lab=IB}
+C {devices/lab_pin.sym} 1160 530 0 0 {name=l61 lab=VSS}
+C {devices/lab_pin.sym} 1160 500 0 0 {name=l62 lab=VSS}
+T {5 ua into the ceiling reference, as mb1} 1080 545 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 700 0 0 {name=MR L=0.5 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 380 670 0 0 {name=l63 lab=VDD}
+C {devices/lab_pin.sym} 340 700 0 0 {name=l64 lab=CEILING}
+C {devices/lab_pin.sym} 380 730 0 0 {name=l65 lab=CEILING}
+C {devices/lab_pin.sym} 380 700 0 0 {name=l66 lab=VDD}
+T {ceiling reference, same type and l as mk; 160 times its density puts the ceiling 0.27 v under vdd} 300 745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 700 0 0 {name=MK L=0.5 W=160 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 640 670 0 0 {name=l67 lab=OUT}
+C {devices/lab_pin.sym} 600 700 0 0 {name=l68 lab=CEILING}
+C {devices/lab_pin.sym} 640 730 0 0 {name=l69 lab=VSS}
+C {devices/lab_pin.sym} 640 700 0 0 {name=l70 lab=VDD}
+T {ceiling on vc; w 160 sinks the mc gate charge kicked up when z is released} 560 785 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 880 700 0 0 {name=CK W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {devices/lab_pin.sym} 880 670 0 0 {name=l71 lab=CEILING}
+C {devices/lab_pin.sym} 880 730 0 0 {name=l72 lab=VDD}
+T {1.8 pf holds the mk gate to vdd through the kick} 820 825 0 0 0.2 0.2 {}
+T {wire loads written by cells/wire_loads.py: 2 fF + 1 fF a terminal, + 10 fF on a port} 0 995 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 1075 0 0 {name=Cw_CEILING value=7f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 0 1045 0 0 {name=pw_CEILING_p lab=CEILING}
+C {devices/lab_pin.sym} 0 1105 0 0 {name=pw_CEILING_m lab=VSS}
+C {devices/capa.sym} 100 1075 0 0 {name=Cw_F1 value=5f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 100 1045 0 0 {name=pw_F1_p lab=F1}
+C {devices/lab_pin.sym} 100 1105 0 0 {name=pw_F1_m lab=VSS}
+C {devices/capa.sym} 200 1075 0 0 {name=Cw_F2 value=5f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 200 1045 0 0 {name=pw_F2_p lab=F2}
+C {devices/lab_pin.sym} 200 1105 0 0 {name=pw_F2_m lab=VSS}
+C {devices/capa.sym} 300 1075 0 0 {name=Cw_IB value=16f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 300 1045 0 0 {name=pw_IB_p lab=IB}
+C {devices/lab_pin.sym} 300 1105 0 0 {name=pw_IB_m lab=VSS}
+C {devices/capa.sym} 400 1075 0 0 {name=Cw_INN value=13f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 400 1045 0 0 {name=pw_INN_p lab=INN}
+C {devices/lab_pin.sym} 400 1105 0 0 {name=pw_INN_m lab=VSS}
+C {devices/capa.sym} 500 1075 0 0 {name=Cw_INP value=13f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 500 1045 0 0 {name=pw_INP_p lab=INP}
+C {devices/lab_pin.sym} 500 1105 0 0 {name=pw_INP_m lab=VSS}
+C {devices/capa.sym} 600 1075 0 0 {name=Cw_NG value=6f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 600 1045 0 0 {name=pw_NG_p lab=NG}
+C {devices/lab_pin.sym} 600 1105 0 0 {name=pw_NG_m lab=VSS}
+C {devices/capa.sym} 700 1075 0 0 {name=Cw_OUT value=16f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 700 1045 0 0 {name=pw_OUT_p lab=OUT}
+C {devices/lab_pin.sym} 700 1105 0 0 {name=pw_OUT_m lab=VSS}
+C {devices/capa.sym} 800 1075 0 0 {name=Cw_TAIL value=5f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 800 1045 0 0 {name=pw_TAIL_p lab=TAIL}
+C {devices/lab_pin.sym} 800 1105 0 0 {name=pw_TAIL_m lab=VSS}
+C {devices/capa.sym} 900 1075 0 0 {name=Cw_VBP value=9f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 900 1045 0 0 {name=pw_VBP_p lab=VBP}
+C {devices/lab_pin.sym} 900 1105 0 0 {name=pw_VBP_m lab=VSS}
+C {devices/capa.sym} 1000 1075 0 0 {name=Cw_VCN value=7f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 1000 1045 0 0 {name=pw_VCN_p lab=VCN}
+C {devices/lab_pin.sym} 1000 1105 0 0 {name=pw_VCN_m lab=VSS}

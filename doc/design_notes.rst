@@ -262,6 +262,47 @@ Random boost_amp offset against the folding pole
    sinks lowered the mirror pole until the unity-gain frequency was under a
    quarter of it at ff. W/L = 2/2 sinks give 4.0 mV and 74 degrees.
 
+VC above VDD after a short on Z
+   With Z shorted to VSS, D collapses and boost_amp drives VC to VDD through
+   MP2. On release Z rises within a few nanoseconds, and MC, deep in triode,
+   couples its gate-channel charge into VC. The z_short bench (the whole
+   macro, a 10 Ohm bench switch from Z to VSS for 3 us with 2 ns edges, at 10
+   and 500 uA) read VC up to 0.52, 0.49 and 0.55 V above VDD at tt, ss and ff
+   (``signoff sim signoff/sawlume.toml z_short --corner tt,ss,ff
+   --schematic``), which put 2.3 to 2.5 V on the MC gate and forward-biased
+   the drain-well junction of MP2. A ceiling was added to boost_amp. MK, an
+   lvt PMOS from VC to VSS, has its gate on CEILING, one lvt Vsg below VDD,
+   set by the diode MR of the same type and length with 5 uA from MB2. MR
+   runs at 160 times the current density of MK, so MK takes the 5 uA of MP2
+   with VC 0.27 to 0.28 V under VDD, where VC now rests during the short, and
+   sinks the kick as VC rises further. In operation VC stays at least 0.44 V
+   under VDD (fs, 1.62 V, -40 C, 500 uA), where MK is off. The sizes were
+   found in study runs of the same bench on edited netlists.
+
+   ==================  ====================  ===========================
+   MR, MK (W/L, um)    CK, CEILING to VDD    least VDD - V(VC)
+   ==================  ====================  ===========================
+   none                none                  -548 mV (ff)
+   2/0.5, 120/0.5      30 x 30 um            -13 mV (ss)
+   1/0.5, 120/0.5      none                  -18 mV (ff)
+   1/0.5, 120/0.5      30 x 30 um            18 mV (ff, 1.62 V, -40 C)
+   1/0.5, 160/0.5      30 x 30 um            40 mV (ff, 1.62 V, -40 C)
+   ==================  ====================  ===========================
+
+   Without CK the gate-source capacitance of MK carries the kick onto its own
+   gate. The last row was kept. The row vc_ceiling reads 83.4, 62.1 and
+   96.7 mV at tt, ss and ff, 52 mV at tt with 1.62 V and -40 C, and 40.1 mV at
+   the worst crossing, ff, 1.62 V, -40 C (``signoff sim
+   records/crossings.toml z_short`` at every crossing, schematic), and Iz
+   settles within 1 % of Ix 0.24 to 0.31 us after the release. MK adds
+   capacitance at VC, so the least gain-boost margin rose from 74.5, 75.2 and
+   73.8 degrees to 76.8, 77.6 and 76.1 degrees at tt, ss and ff, and to 76.1
+   degrees or more at every crossing (``pm_boost``, leaf schematics). The
+   super-cascode side's Rz reads 3010, 2593 and 2405 MOhm at tt, ss and ff
+   (``rz``), against 3011, 2725 and 2405 MOhm before. The supply current grew
+   by the 5 uA of MB2 to 0.249 mA at tt (``idd``, schematic). The random error
+   record is unchanged at 1.18 %.
+
 bias_mirrors
 ------------
 

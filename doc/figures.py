@@ -22,7 +22,7 @@ NETLISTS = {
     "xfer": EXTRACTED, "bw": EXTRACTED, "func": EXTRACTED, "offset": EXTRACTED, "idd": EXTRACTED,
     "startup": EXTRACTED, "mismatch": EXTRACTED, "pm_buf": EXTRACTED, "model": EXTRACTED,
     "rz": EXTRACTED, "pm_fvf": LEAF, "pm_boost": LEAF, "headroom": LEAF, "boost_trip": LEAF,
-    "buffer_offset": "buffer schematic",
+    "buffer_offset": "buffer schematic", "z_short": EXTRACTED,
 }
 
 # rows of the rz bench that read its other circuits

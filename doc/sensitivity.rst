@@ -49,47 +49,49 @@ bias_mirrors  MCB     pfet_01v8_lvt  20/4      1.218           0.000252   0.0003
 bias_mirrors  MNP     nfet_01v8      8/4       0.596           -0.000504  0.0003     6.48e-06
 bias_mirrors  MPR     pfet_01v8      72/6      0.282           -0.000618  0.000174   2.17e-06
 bias_mirrors  MNR     nfet_01v8      16/4      0.414           -0.000358  0.000148   1.58e-06
-boost_amp     MB1     nfet_01v8      4/2       1.254           -8.26e-05  0.000104   7.71e-07
-boost_amp     MB0     nfet_01v8      8/2       0.858           8.19e-05   7.03e-05   3.54e-07
-bias_mirrors  MNCC    nfet_01v8_lvt  15/1      1.409           4.17e-05   5.87e-05   2.48e-07
-boost_amp     MPB     pfet_01v8_lvt  24/4      1.111           -4.75e-05  5.27e-05   2e-07
-boost_amp     MPT     pfet_01v8_lvt  48/4      0.786           4.41e-05   3.47e-05   8.63e-08
-bias_mirrors  MNY     nfet_01v8      16/4      0.414           -6.89e-05  2.85e-05   5.85e-08
-bias_mirrors  MNPC    nfet_01v8_lvt  30/1      0.996           -2.42e-05  2.41e-05   4.16e-08
-ccii_zout     MC      nfet_01v8_lvt  200/0.5   0.546           -3.91e-05  2.13e-05   3.27e-08
-bias_mirrors  MPD     pfet_01v8      144/6     0.199           -0.0001    2e-05      2.86e-08
+boost_amp     MB1     nfet_01v8      4/2       1.254           -8.26e-05  0.000104   7.7e-07
+boost_amp     MB0     nfet_01v8      8/2       0.858           8.2e-05    7.03e-05   3.55e-07
+bias_mirrors  MNCC    nfet_01v8_lvt  15/1      1.409           4.17e-05   5.88e-05   2.48e-07
+boost_amp     MPB     pfet_01v8_lvt  24/4      1.111           -4.74e-05  5.27e-05   1.99e-07
+boost_amp     MPT     pfet_01v8_lvt  48/4      0.786           4.42e-05   3.47e-05   8.65e-08
+bias_mirrors  MNY     nfet_01v8      16/4      0.414           -6.88e-05  2.85e-05   5.84e-08
+bias_mirrors  MNPC    nfet_01v8_lvt  30/1      0.996           -2.41e-05  2.4e-05    4.14e-08
+ccii_zout     MC      nfet_01v8_lvt  200/0.5   0.546           -3.9e-05   2.13e-05   3.26e-08
+bias_mirrors  MPD     pfet_01v8      144/6     0.199           -0.0001    1.99e-05   2.86e-08
 bias_mirrors  MPS     pfet_01v8      72/6      0.282           6.88e-05   1.94e-05   2.7e-08
-ccii_fvf      M1      nfet_01v8_lvt  240/1     0.352           3.35e-05   1.18e-05   9.98e-09
-bias_mirrors  MNRC    nfet_01v8_lvt  60/1      0.704           -1.66e-05  1.17e-05   9.79e-09
-ccii_fvf      MN4     nfet_01v8_lvt  240/1     0.352           -3.3e-05   1.16e-05   9.71e-09
-bias_mirrors  MCR     pfet_01v8_lvt  60/3      0.812           -5.8e-06   4.71e-06   1.59e-09
-bias_mirrors  MNYC    nfet_01v8_lvt  60/1      0.704           -3.4e-06   2.39e-06   4.12e-10
-boost_amp     MPB2    pfet_01v8_lvt  12/4      1.572           4.7e-07    7.38e-07   3.91e-11
-boost_amp     MBC     nfet_01v8      0.42/6    3.352           2.1e-07    7.05e-07   3.57e-11
-bias_mirrors  MCD     pfet_01v8_lvt  120/3     0.574           -9.49e-07  5.44e-07   2.13e-11
-bias_mirrors  MCS     pfet_01v8_lvt  60/3      0.812           6.37e-07   5.17e-07   1.92e-11
-ccii_fvf      MBY     pfet_01v8_lvt  6/1       4.446           -4.43e-09  1.97e-08   2.79e-14
-ccii_fvf      MBU     pfet_01v8_lvt  1/4       5.445           -3.39e-09  1.85e-08   2.45e-14
-ccii_fvf      MBK     nfet_01v8_lvt  2/0.5     5.456           -2.49e-09  1.36e-08   1.33e-14
-ccii_fvf      MBX     pfet_01v8_lvt  9/1       3.630           -2.44e-09  8.84e-09   5.62e-15
-ccii_fvf      MBO     pfet_01v8      12/0.5    2.391           -3.55e-09  8.49e-09   5.17e-15
-ccii_fvf      MBH     pfet_01v8      0.42/20   2.021           -3.82e-09  7.72e-09   4.28e-15
-bias_mirrors  MCU     pfet_01v8_lvt  60/3      0.812           -5.81e-09  4.72e-09   1.6e-15
-buffer        M5      pfet_01v8_lvt  112/1     1.029           -4.19e-09  4.31e-09   1.34e-15
-ccii_fvf      MBD     pfet_01v8_lvt  2/4       3.850           -8.2e-10   3.16e-09   7.16e-16
-ccii_fvf      MBS     nfet_01v8      3.2/4     0.988           -2.32e-09  2.29e-09   3.78e-16
-ccii_fvf      MBT     pfet_01v8_lvt  12/4      1.572           -1.3e-09   2.04e-09   2.99e-16
-bias_mirrors  MPU     pfet_01v8      72/6      0.282           -5.86e-09  1.65e-09   1.96e-16
-ccii_fvf      MBE     nfet_01v8      32/1      0.610           -2.39e-09  1.46e-09   1.53e-16
-buffer        M3      pfet_01v8_lvt  32/4      0.963           -1.36e-09  1.31e-09   1.24e-16
-buffer        MT      nfet_01v8      40/2      0.373           -3.44e-09  1.28e-09   1.18e-16
-buffer        M2      nfet_01v8_lvt  128/2     0.341           -3.35e-09  1.14e-09   9.4e-17
-ccii_fvf      MBL     nfet_01v8      24/2      0.484           -2.34e-09  1.13e-09   9.2e-17
-buffer        M1      nfet_01v8_lvt  128/2     0.341           -2.53e-09  8.61e-10   5.32e-17
-buffer        MB      nfet_01v8      40/2      0.373           -1.08e-09  4.04e-10   1.17e-17
-buffer        M4      pfet_01v8_lvt  32/4      0.963           -2.16e-10  2.08e-10   3.1e-18
-ccii_fvf      MBM     nfet_01v8      24/2      0.484           -4.19e-10  2.03e-10   2.95e-18
-buffer        M6      nfet_01v8      320/2     0.131           -1.37e-09  1.8e-10    2.31e-18
-============  ======  =============  ========  ==============  =========  =========  =========
+ccii_fvf      M1      nfet_01v8_lvt  240/1     0.352           3.35e-05   1.18e-05   1e-08
+bias_mirrors  MNRC    nfet_01v8_lvt  60/1      0.704           -1.65e-05  1.16e-05   9.73e-09
+ccii_fvf      MN4     nfet_01v8_lvt  240/1     0.352           -3.3e-05   1.16e-05   9.68e-09
+bias_mirrors  MCR     pfet_01v8_lvt  60/3      0.812           -5.75e-06  4.67e-06   1.56e-09
+bias_mirrors  MNYC    nfet_01v8_lvt  60/1      0.704           -3.35e-06  2.36e-06   4e-10
+boost_amp     MBC     nfet_01v8      0.42/6    3.352           2.54e-07   8.51e-07   5.2e-11
+boost_amp     MPB2    pfet_01v8_lvt  12/4      1.572           5.16e-07   8.11e-07   4.72e-11
+boost_amp     MR      pfet_01v8_lvt  1/0.5     15.401          4.49e-08   6.91e-07   3.43e-11
+bias_mirrors  MCS     pfet_01v8_lvt  60/3      0.812           6.8e-07    5.52e-07   2.19e-11
+bias_mirrors  MCD     pfet_01v8_lvt  120/3     0.574           -8.95e-07  5.14e-07   1.89e-11
+ccii_fvf      MBU     pfet_01v8_lvt  1/4       5.445           4.39e-08   2.39e-07   4.1e-12
+ccii_fvf      MBK     nfet_01v8_lvt  2/0.5     5.456           4.33e-08   2.36e-07   4.01e-12
+ccii_fvf      MBY     pfet_01v8_lvt  6/1       4.446           4.13e-08   1.83e-07   2.42e-12
+ccii_fvf      MBD     pfet_01v8_lvt  2/4       3.850           4.25e-08   1.63e-07   1.92e-12
+ccii_fvf      MBX     pfet_01v8_lvt  9/1       3.630           4.19e-08   1.52e-07   1.66e-12
+ccii_fvf      MBO     pfet_01v8      12/0.5    2.391           4.33e-08   1.04e-07   7.71e-13
+ccii_fvf      MBH     pfet_01v8      0.42/20   2.021           4.32e-08   8.73e-08   5.47e-13
+ccii_fvf      MBT     pfet_01v8_lvt  12/4      1.572           4.41e-08   6.93e-08   3.45e-13
+boost_amp     MB2     nfet_01v8      4/2       1.254           4.55e-08   5.7e-08    2.34e-13
+boost_amp     MK      pfet_01v8_lvt  160/0.5   1.218           4.27e-08   5.2e-08    1.94e-13
+buffer        M5      pfet_01v8_lvt  112/1     1.029           4.67e-08   4.8e-08    1.66e-13
+ccii_fvf      MBS     nfet_01v8      3.2/4     0.988           4.69e-08   4.63e-08   1.54e-13
+buffer        M4      pfet_01v8_lvt  32/4      0.963           4.53e-08   4.36e-08   1.37e-13
+buffer        M3      pfet_01v8_lvt  32/4      0.963           4.49e-08   4.32e-08   1.34e-13
+bias_mirrors  MCU     pfet_01v8_lvt  60/3      0.812           4.16e-08   3.37e-08   8.17e-14
+ccii_fvf      MBE     nfet_01v8      32/1      0.610           4.6e-08    2.8e-08    5.64e-14
+ccii_fvf      MBL     nfet_01v8      24/2      0.484           4.42e-08   2.14e-08   3.28e-14
+ccii_fvf      MBM     nfet_01v8      24/2      0.484           4.16e-08   2.01e-08   2.91e-14
+buffer        MT      nfet_01v8      40/2      0.373           4.48e-08   1.67e-08   2.01e-14
+buffer        M1      nfet_01v8_lvt  128/2     0.341           4.65e-08   1.58e-08   1.8e-14
+buffer        MB      nfet_01v8      40/2      0.373           4.14e-08   1.54e-08   1.71e-14
+buffer        M2      nfet_01v8_lvt  128/2     0.341           4.43e-08   1.51e-08   1.64e-14
+bias_mirrors  MPU     pfet_01v8      72/6      0.282           4.36e-08   1.23e-08   1.08e-14
+buffer        M6      nfet_01v8      320/2     0.131           4.81e-08   6.31e-09   2.86e-15
 total                                                                     1.18       100
 ============  ======  =============  ========  ==============  =========  =========  =========

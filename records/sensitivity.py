@@ -299,8 +299,7 @@ def table(rows, total, reference, command, kit_files):
     ]
     lines += ["   " + str(path) for path in kit_files]
     lines += ["", rule, format_line(header), rule]
-    lines += [format_line(line) for line in body[:-1]]
-    lines += [rule, format_line(body[-1]), rule]
+    lines += [format_line(line) for line in body] + [rule]
     return "\n".join(lines) + "\n"
 
 
