@@ -104,18 +104,18 @@ C {devices/lab_pin.sym} 1120 500 0 0 {name=l60 lab=IB}
 C {devices/lab_pin.sym} 1160 530 0 0 {name=l61 lab=VSS}
 C {devices/lab_pin.sym} 1160 500 0 0 {name=l62 lab=VSS}
 T {5 ua into the ceiling reference, as mb1} 1080 545 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 700 0 0 {name=MR L=0.5 W=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 360 700 0 0 {name=MR L=0.5 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 380 670 0 0 {name=l63 lab=VDD}
 C {devices/lab_pin.sym} 340 700 0 0 {name=l64 lab=CEILING}
 C {devices/lab_pin.sym} 380 730 0 0 {name=l65 lab=CEILING}
 C {devices/lab_pin.sym} 380 700 0 0 {name=l66 lab=VDD}
-T {ceiling reference, same type and l as mk; 160 times its density puts the ceiling 0.27 v under vdd} 300 745 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 700 0 0 {name=MK L=0.5 W=160 nf=16 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {ceiling reference, same type and l as mk; 160 times its density; w 2, as the narrow-width threshold of w 1 let mk leak 38 na when hot} 300 745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 700 0 0 {name=MK L=0.5 W=320 nf=32 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 640 670 0 0 {name=l67 lab=OUT}
 C {devices/lab_pin.sym} 600 700 0 0 {name=l68 lab=CEILING}
 C {devices/lab_pin.sym} 640 730 0 0 {name=l69 lab=VSS}
 C {devices/lab_pin.sym} 640 700 0 0 {name=l70 lab=VDD}
-T {ceiling on vc; w 160 sinks the mc gate charge kicked up when z is released} 560 785 0 0 0.2 0.2 {}
+T {ceiling on vc; w 320 sinks the mc gate charge kicked up when z is released} 560 785 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 880 700 0 0 {name=CK W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {devices/lab_pin.sym} 880 670 0 0 {name=l71 lab=CEILING}
 C {devices/lab_pin.sym} 880 730 0 0 {name=l72 lab=VDD}

@@ -32,9 +32,9 @@ XMBC VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 L=6 W=0.42 nf=1 ad='int((nf+1)/2) *
 XCC OUT VSS sky130_fd_pr__cap_mim_m3_1 W=6 L=6 MF=1 m=1
 XMB2 CEILING IB VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMR CEILING CEILING VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XMR CEILING CEILING VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMK VSS CEILING OUT VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=160 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+XMK VSS CEILING OUT VDD sky130_fd_pr__pfet_01v8_lvt L=0.5 W=320 nf=32 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XCK CEILING VDD sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
 Cw_CEILING CEILING VSS 7f m=1

@@ -228,9 +228,14 @@ Bandwidth lost to the MS and MZ gates
    9 % more. The least FVF margin at tt, ss and ff went from 66.9 (ff) to 67.0
    degrees (ss), and over the crossings from 63.0 to 62.3 degrees at ff,
    1.62 V, -40 C. The MIM area grows by 1,140 um2. On the drawn core the
-   schematic-to-extracted loss was 6.6 % at tt, which would put the
-   ss_1v62_85c crossing near 5.8 MHz once the core is redrawn. That figure is
-   an estimate, and the extraction has not been run on these sizes.
+   schematic-to-extracted loss at ss_1v62_85c was 6.1 %, which would put that
+   crossing near 5.9 MHz once the core is redrawn. That figure is
+   an estimate, and the extraction has not been run on these sizes. With the
+   VC ceiling of boost_amp (below) in place the same runs read 7.89, 8.11 and
+   7.96 MHz at tt, ss and ff and 6.25 to 6.27 MHz at the three slowest
+   crossings, and the least FVF margin is 66.7 degrees at ss, 0.2 degrees
+   under the landed design's least at the three corners, and 61.9 degrees at
+   ff, 1.62 V, -40 C over the crossings.
 
 ccii_zout and boost_amp
 -----------------------
@@ -274,34 +279,54 @@ VC above VDD after a short on Z
    lvt PMOS from VC to VSS, has its gate on CEILING, one lvt Vsg below VDD,
    set by the diode MR of the same type and length with 5 uA from MB2. MR
    runs at 160 times the current density of MK, so MK takes the 5 uA of MP2
-   with VC 0.27 to 0.28 V under VDD, where VC now rests during the short, and
-   sinks the kick as VC rises further. In operation VC stays at least 0.44 V
-   under VDD (fs, 1.62 V, -40 C, 500 uA), where MK is off. The sizes were
-   found in study runs of the same bench on edited netlists.
+   with VC 0.24 to 0.35 V under VDD over the corners and crossings, where VC
+   rests during the short, and sinks the kick as VC rises further. In operation VC stays at least 0.44 V under
+   VDD (fs, 1.62 V, -40 C, 500 uA). CK holds CEILING to VDD through the kick,
+   which the gate-source capacitance of MK otherwise carries onto its own
+   gate. The sizes were found in study runs of the same bench on edited
+   netlists, at tt, ss, ff and the two crossings with the least margin, with
+   the current of MK in operation read from an operating point at 500 uA and
+   Z at 0.7 V.
 
-   ==================  ====================  ===========================
-   MR, MK (W/L, um)    CK, CEILING to VDD    least VDD - V(VC)
-   ==================  ====================  ===========================
-   none                none                  -548 mV (ff)
-   2/0.5, 120/0.5      30 x 30 um            -13 mV (ss)
-   1/0.5, 120/0.5      none                  -18 mV (ff)
-   1/0.5, 120/0.5      30 x 30 um            18 mV (ff, 1.62 V, -40 C)
-   1/0.5, 160/0.5      30 x 30 um            40 mV (ff, 1.62 V, -40 C)
-   ==================  ====================  ===========================
+   ==================  =========  ===========================  ================================
+   MR, MK (W/L, um)    CK (um)    least VDD - V(VC)            MK at 500 uA, ff, 1.62 V, 85 C
+   ==================  =========  ===========================  ================================
+   none                none       -548 mV (ff)                 none
+   2/0.5, 120/0.5      30 x 30    -13 mV (ss)
+   1/0.5, 120/0.5      none       -18 mV (ff)
+   1/0.5, 120/0.5      30 x 30    18 mV (ff_1v62_m40c)
+   1/0.5, 160/0.5      30 x 30    40 mV (ff_1v62_m40c)         38 nA
+   1/0.5, 320/0.5      30 x 30    89 mV (ff_1v62_m40c)         75 nA
+   2/0.5, 160/0.5      30 x 30    -13 mV (ff_1v62_m40c)        3.6 nA
+   2/0.5, 240/0.5      30 x 30    16 mV (ss_passives_low)      5.4 nA
+   2/0.5, 320/0.5      30 x 30    33 mV (ss_passives_low)      7.2 nA
+   4/0.5, 320/0.5      30 x 30    -0.3 mV (ss_passives_low)    1.5 nA
+   ==================  =========  ===========================  ================================
 
-   Without CK the gate-source capacitance of MK carries the kick onto its own
-   gate. The last row was kept. The row vc_ceiling reads 83.4, 62.1 and
-   96.7 mV at tt, ss and ff, 52 mV at tt with 1.62 V and -40 C, and 40.1 mV at
-   the worst crossing, ff, 1.62 V, -40 C (``signoff sim
-   records/crossings.toml z_short`` at every crossing, schematic), and Iz
+   At W = 1 the narrow-width threshold of MR put CEILING low, and MK drew
+   38 nA from VC at 500 uA when hot, which raised the transfer error at ff,
+   1.62 V, 85 C from 0.070 to 0.106 % (``signoff sim records/crossings.toml
+   xfer --corner ff_1v62_85c --schematic``). MR at 2/0.5 with MK at 320/0.5
+   was kept, and that point reads 0.070 % again.
+
+   The row vc_ceiling reads 65.4, 48.7 and 78.2 mV at tt, ss and ff, and
+   33.4 mV at the worst crossing, ss with passives low (``signoff sim
+   records/crossings.toml z_short`` at every crossing, schematic). Iz
    settles within 1 % of Ix 0.24 to 0.31 us after the release. MK adds
    capacitance at VC, so the least gain-boost margin rose from 74.5, 75.2 and
-   73.8 degrees to 76.8, 77.6 and 76.1 degrees at tt, ss and ff, and to 76.1
+   73.8 degrees to 78.4, 79.2 and 77.7 degrees at tt, ss and ff, and is 77.7
    degrees or more at every crossing (``pm_boost``, leaf schematics). The
-   super-cascode side's Rz reads 3010, 2593 and 2405 MOhm at tt, ss and ff
+   super-cascode side's Rz reads 3011, 2706 and 2405 MOhm at tt, ss and ff
    (``rz``), against 3011, 2725 and 2405 MOhm before. The supply current grew
-   by the 5 uA of MB2 to 0.249 mA at tt (``idd``, schematic). The random error
-   record is unchanged at 1.18 %.
+   by the 5 uA of MB2 to 0.249 mA at tt (``idd``). The random error record is
+   unchanged at 1.18 %.
+
+   MK still draws 20 nA at 500 uA at ss, 1.62 V, 85 C, where the transfer
+   error went from 0.062 to 0.086 % (``xfer`` at that crossing, schematic,
+   before and after). Every other corner and crossing reads within 0.001 % of
+   its figure before the ceiling. A ceiling closer to VDD (MR at 4/0.5) cuts
+   that leakage by five, but the last row of the table shows the margin at the
+   fast and cold end going first.
 
 bias_mirrors
 ------------

@@ -132,7 +132,7 @@ wire-load capacitors into `cells/lvs/`, and with them the core's LVS netlist
 |---|---|---|
 | `ccii_fvf` | X Y G GS D4 IBIAS VDD VSS | M1, MN4, MS, RC at G, bypass at D4, slew boost |
 | `ccii_zout` | G D Z VC VSS | MZ, MC |
-| `boost_amp` | INP INN OUT IB VDD VSS | folded gain stage with capacitor at VC |
+| `boost_amp` | INP INN OUT IB VDD VSS | folded gain stage with capacitor at VC, ceiling on VC |
 | `bias_mirrors` | IBIAS G D4 Z Y IBST IBUF VDD VSS | NMOS reference, PMOS low-voltage cascode sources, Y sink |
 | `buffer` | IN FB OUT IB VDD VSS | two-stage Miller unity-gain buffer |
 | `sawlume_core` | VDD VSS IBIAS X Y Z IBUF | the four cells above, drawn |
@@ -218,6 +218,8 @@ sign-off.
 | `boost_trip` | leaf-wired; X swept against Y, the X - Y at which the slew boost sources 100 nA into G and its current with X at Y |
 | `mismatch` | DC at 10 uA with Z at 0.85 V, signed Iz/Ix - 1, one mismatch sample a run |
 | `mismatch_range` | DC at 10, 100 and 500 uA, each sample's two-point fit; run by `make mismatch-range` only |
+| `sensitivity` | DC at 10 uA with Z at 0.85 V, each MOSFET's threshold raised by 1 mV in turn; run by `make sensitivity` only, on the schematic |
+| `z_short` | the macro with Z shorted to VSS through 10 Ohm for 3 us and released, at 10 and 500 uA; least VDD - V(VC) and the settling after the release |
 | `buffer_offset` | the buffer alone on 2 pF, OUT - IN, one mismatch sample a run |
 | `core_dc` | the core alone, DC copy at 100 uA (in `signoff/core.toml`) |
 | `model` | command bench: block runs, the model's fit, then model and transistors at five currents with Z at 0.85 V |
@@ -241,7 +243,9 @@ Runs too long for CI are make targets whose results are committed with their gen
 `records/`: `make crossings` runs the benches at ten crossings of process, supply,
 temperature and passives (`records/crossings.toml`) and writes `doc/crossings.rst`, failures
 too, `make mismatch-range` runs `mismatch_range` over 30 samples at 27 and 85 C and writes
-`doc/mismatch_range.rst`, and `make model-record` runs the behavioural model alone over the
+`doc/mismatch_range.rst`, `make sensitivity` runs `sensitivity` and writes
+`doc/sensitivity.rst`, the expected random error at 10 uA from each device's threshold
+sensitivity and the kit's mismatch, and `make model-record` runs the behavioural model alone over the
 range and writes `doc/model_record.rst`.
 
 ## Use
