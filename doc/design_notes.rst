@@ -319,7 +319,9 @@ VC above VDD after a short on Z
    super-cascode side's Rz reads 3011, 2706 and 2405 MOhm at tt, ss and ff
    (``rz``), against 3011, 2725 and 2405 MOhm before. The supply current grew
    by the 5 uA of MB2 to 0.249 mA at tt (``idd``). The random error record is
-   unchanged at 1.18 %.
+   unchanged at 1.18 %. The 100-sample row, whose draw changes with the device
+   list, reads 1.27 % (``signoff sim signoff/sawlume.toml mismatch --corner tt
+   --samples 100 --schematic``).
 
    MK still draws 20 nA at 500 uA at ss, 1.62 V, 85 C, where the transfer
    error went from 0.062 to 0.086 % (``xfer`` at that crossing, schematic,
