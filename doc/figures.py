@@ -22,8 +22,7 @@ NETLISTS = {
     "xfer": EXTRACTED, "bw": EXTRACTED, "func": EXTRACTED, "offset": EXTRACTED, "idd": EXTRACTED,
     "startup": EXTRACTED, "mismatch": EXTRACTED, "pm_buf": EXTRACTED, "model": EXTRACTED,
     "rz": EXTRACTED, "edges": EXTRACTED, "pm_fvf": LEAF, "pm_boost": LEAF, "headroom": LEAF, "shunt_trip": LEAF,
-    "pm_shunt": LEAF,
-    "buffer_offset": "buffer schematic",
+    "pm_shunt": LEAF, "buffer_offset": "buffer schematic", "z_short": EXTRACTED,
 }
 
 # rows of the rz bench that read its other circuits
