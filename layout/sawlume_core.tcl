@@ -6,18 +6,15 @@ set devices {
     M1   nfet_01v8_lvt  10   1     24  4  G           D4          X           VSS
     MN4  nfet_01v8_lvt  10   1     24  4  D4          D4          Y           VSS
     MC   nfet_01v8_lvt  10   0.5   20  1  Z           VC          D           VSS
-    MBM  nfet_01v8      6    2     4   1  MIRROR      MIRROR      VSS         VSS
-    MBL  nfet_01v8      6    2     4   1  TRIP        MIRROR      VSS         VSS
-    MBK  nfet_01v8_lvt  2    0.5   1   1  KICK        TRIP        KICK_TAIL   VSS
-    MBE  nfet_01v8      8    1     4   1  KICK_TAIL   IBIAS       VSS         VSS
-    MBS  nfet_01v8      3.2  4     1   1  BOOST_PBIAS IBIAS       VSS         VSS
-    MBD  pfet_01v8_lvt  2    4     1   1  BOOST_PBIAS BOOST_PBIAS VDD         VDD
-    MBT  pfet_01v8_lvt  6    4     2   1  BOOST_TAIL  BOOST_PBIAS VDD         VDD
-    MBU  pfet_01v8_lvt  1    4     1   1  KICK        BOOST_PBIAS VDD         VDD
-    MBO  pfet_01v8      6    0.5   2   1  G           KICK        VDD         VDD
-    MBH  pfet_01v8      0.42 20    1   1  KICK        IBIAS       VDD         VDD
-    MBX  pfet_01v8_lvt  9    1     1   1  MIRROR      X           BOOST_TAIL  BOOST_TAIL
-    MBY  pfet_01v8_lvt  6    1     1   1  TRIP        Y           BOOST_TAIL  BOOST_TAIL
+    MHB  nfet_01v8      3.2  4     1   1  SHUNT_BIAS  IBIAS       VSS         VSS
+    MHQ  nfet_01v8      8    0.5   1   1  SHUNT_PULL  SHUNT_PULL  VSS         VSS
+    MHP  nfet_01v8      13   0.5   1   1  SHUNT_GATE  SHUNT_PULL  VSS         VSS
+    MHM  nfet_01v8      1    0.15  1   1  SHUNT_GATE  SHUNT_GATE  VSS         VSS
+    MHS  nfet_01v8      10   0.15  2   2  X           SHUNT_GATE  VSS         VSS
+    MHD  pfet_01v8_lvt  2    4     1   1  SHUNT_BIAS  SHUNT_BIAS  VDD         VDD
+    MHT  pfet_01v8_lvt  12   4     2   1  SHUNT_TAIL  SHUNT_BIAS  VDD         VDD
+    MHX  pfet_01v8_lvt  10   0.5   1   1  SHUNT_PULL  X           SHUNT_TAIL  SHUNT_TAIL
+    MHY  pfet_01v8_lvt  10   0.5   1   1  SHUNT_GATE  Y           SHUNT_TAIL  SHUNT_TAIL
     MB0  nfet_01v8      4    2     2   1  IBST        IBST        VSS         VSS
     MB1  nfet_01v8      4    2     1   1  BVBP        IBST        VSS         VSS
     MPB  pfet_01v8_lvt  6    4     4   1  BVBP        BVBP        VDD         VDD
@@ -32,6 +29,9 @@ set devices {
     MNC2 nfet_01v8      4    0.5   1   1  VC          VCN         F2          VSS
     MPB2 pfet_01v8_lvt  6    4     2   1  VCN         BVBP        VDD         VDD
     MBC  nfet_01v8      0.42 6     1   1  VCN         VCN         VSS         VSS
+    MB2  nfet_01v8      4    2     1   1  CEILING     IBST        VSS         VSS
+    MR   pfet_01v8_lvt  2    0.5   1   1  CEILING     CEILING     VDD         VDD
+    MK   pfet_01v8_lvt  10   0.5   32  4  VSS         CEILING     VC          VDD
     MNR  nfet_01v8      4    4     4   1  NR          IBIAS       VSS         VSS
     MNRC nfet_01v8_lvt  5    1     12  1  IBIAS       IBIAS       NR          VSS
     MNY  nfet_01v8      4    4     4   1  NY          IBIAS       VSS         VSS
@@ -56,24 +56,26 @@ set devices {
 }
 # resistors: name generator w l segments bottom top
 set resistors {
-    RC   res_high_po_1p41 1.41 2.2  1  G   RC
+    RC   res_high_po_1p41 1.41 2.8  1  G   RC
     RCB  res_high_po_0p35 0.35 44   4  VBC VB1
+    RH   res_high_po_0p35 0.35 48   4  VSS SHUNT_GATE
 }
 # MIM capacitors: name w l nx ny top bottom
 set capacitors {
-    CC   30   30   2 2  RC  VSS
-    CB   30   30   1 1  D4  VSS
+    CC   28   28   2 2  RC  VSS
+    CB   25   25   2 2  D4  VSS
     CCB  6    6    1 1  VC  VSS
+    CK   30   30   1 1  CEILING VDD
 }
 
 # floorplan, bottom row first; cc marks a common-centroid group with end dummies,
 # and a trailing k/n takes piece k of a group folded over n rows
 set rows {
     {{MC} {MNRC MNYC MNPC} {MNR MNY MNP} {cc M1 MN4}}
-    {{MBM MBL MBK MBE MBS} {cc MS MZ} {MB0 MB1 MNC1 MNC2 MBC} {cc MN1 MN2} {MNC MNCC}}
-    {{MBX MBY} {MBH MBU MBO MBT MBD} {res RC RCB} {cc MIP MIN} {cc MP1 MP2} {MPB MPT MPB2}}
+    {{MHB MHQ MHP MHM MHS} {cc MS MZ} {MB0 MB1 MB2 MNC1 MNC2 MBC} {cc MN1 MN2} {MNC MNCC}}
+    {{cc MHX MHY} {MHT MHD} {res RC RCB RH} {cc MIP MIN} {cc MP1 MP2} {MPB MPT MPB2}}
     {{cc MPF MPZ MPD 0/2} {MCB}}
-    {{cc MPF MPZ MPD 1/2}}
+    {{cc MPF MPZ MPD 1/2} {MR MK}}
     {{MPR MPS MPU} {MCU}}
     {{cc MCF MCZ MCD} {MCR MCS}}
 }
@@ -84,7 +86,7 @@ set flipped_rows {0 1 3 5}
 
 # the capacitors sit in a line over the PMOS rows from this one up, clear of the met3 risers
 set cap_row 3
-set cap_order {CC CB CCB}
+set cap_order {CC CB CCB CK}
 
 # strap widths
 array set track_width {VSS 2.0 VDD 1.5 X 1.5 D 1.5 Z 1.0}
@@ -273,7 +275,8 @@ proc unit_terminals {unit} {
     set pad_top [expr {$top - 0.395}]
     set first [expr {$cx + (0.5 - $nf / 2.0) * $pitch}]
     set last [expr {$cx + ($nf / 2.0 - 0.5) * $pitch}]
-    set reach [expr {$name eq "DUMMY" ? $pitch / 2 + 0.115 : ($l - 0.04) / 2 - 0.01}]
+    # a short gate's pad is wider than the gate, so the strap takes the pad's width
+    set reach [expr {$name eq "DUMMY" ? $pitch / 2 + 0.115 : max(($l - 0.04) / 2 - 0.01, 0.135)}]
     lappend out [list - [expr {$first - $reach}] [expr {$pad_top - 0.24}] bar [expr {$last + $reach}] [expr {$pad_top + 0.01}]]
     set body [dict get $info b]
     for {set i 0} {$i <= $nf} {incr i} {
