@@ -6,12 +6,13 @@ xibias ibias 0 bench_ibias
 vy y 0 dc {y_bias}
 vdiff x y dc 0
 vg g 0 dc 0.8
+vgm gm 0 dc 0.8
 vd4 d4 0 dc 1.0
 vz z 0 dc 0.85
 vbst ibst 0 dc 0.7
 vbuf ibuf 0 dc 0.7
 xbias ibias g d4 z y ibst ibuf vdd 0 bias_mirrors
-xfvf x y g g d4 ibias vdd 0 ccii_fvf
+xfvf x y g gm gm d4 ibias vdd 0 ccii_fvf
 
 .control
 option reltol=1e-5 abstol=1e-13

@@ -13,15 +13,15 @@ vzm zl z dc 0
 cadc out 0 2p
 
 * leaf cells wired here, so that device parameters keep their names once the core is drawn
-xfvf x y g gs d4 ibias vdd 0 ccii_fvf
-xzout g d z vc 0 ccii_zout
+xfvf x y g gs gm d4 ibias vdd 0 ccii_fvf
+xzout gm d z vc 0 ccii_zout
 xboost x d vc ibst vdd 0 boost_amp
 xbias ibias g d4 z y ibst ibuf vdd 0 bias_mirrors
 xbuf z out out ibuf vdd 0 buffer
 
 * fvf loop broken at the ms gate for its gain at 500 ua; both injections are off in dc
-vinj gs g dc 0 ac 0
-iinj 0 g dc 0 ac 0
+vinj gs gm dc 0 ac 0
+iinj 0 gm dc 0 ac 0
 
 xtwin twin 0 0 bench_load
 vtwin twin 0 dc 0.2
@@ -30,6 +30,7 @@ vtwin twin 0 dc 0.2
 * one entry a bias point: ix of 0, 10 and 500 ua, each with z at 0.7 and 1.0 v
 let g_floor = vector(6)
 let m1 = vector(6)
+let m1b = vector(6)
 let mn4 = vector(6)
 let ms = vector(6)
 let mz = vector(6)
@@ -66,6 +67,7 @@ foreach ix 0 10e-6 500e-6
     * fvf devices, with g above x by vdsat(m1) and 50 mv
     let g_floor[k] = v(g) - v(x) - @m.xfvf.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat] - 0.05
     let m1[k] = v(g) - v(x) - @m.xfvf.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+    let m1b[k] = v(gm) - v(x) - @m.xfvf.xm1b.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     let mn4[k] = v(d4) - v(y) - @m.xfvf.xmn4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
     let ms[k] = v(x) - @m.xfvf.xms.msky130_fd_pr__nfet_01v8[vdsat]
     let mz[k] = v(d) - @m.xzout.xmz.msky130_fd_pr__nfet_01v8[vdsat]
@@ -108,7 +110,7 @@ foreach ix 0 10e-6 500e-6
       alter @iinj[acmag] = 0
       ac lin 1 1k 1k
       set voltage_run = $curplot
-      let tv = -v(g) / v(gs)
+      let tv = -v(gm) / v(gs)
       alter @vinj[acmag] = 0
       alter @iinj[acmag] = 1
       ac lin 1 1k 1k
@@ -130,6 +132,7 @@ let ms_500_mv = 1e3 * min(vecmin(ms[4,5]), vecmin(mz[4,5]))
 let fvf_loop_500_db = vecmin(fvf_loop)
 let g_floor_mv = 1e3 * vecmin(g_floor)
 let m1_mv = 1e3 * vecmin(m1)
+let m1b_mv = 1e3 * vecmin(m1b)
 let mn4_mv = 1e3 * vecmin(mn4)
 let mpf_mv = 1e3 * vecmin(mpf)
 let mcf_mv = 1e3 * vecmin(mcf)
@@ -147,7 +150,7 @@ let mc_cascode_mv = 1e3 * vecmin(mc_cascode)
 let vc_ceiling_mv = 1e3 * vecmin(vc_ceiling)
 let buffer_pair_mv = 1e3 * vecmin(buffer_pair)
 let buffer_tail_mv = 1e3 * vecmin(buffer_tail)
-let margins = vector(19)
+let margins = vector(20)
 let margins[0] = g_floor_mv
 let margins[1] = m1_mv
 let margins[2] = mn4_mv
@@ -167,9 +170,11 @@ let margins[15] = mc_cascode_mv
 let margins[16] = vc_ceiling_mv
 let margins[17] = buffer_pair_mv
 let margins[18] = buffer_tail_mv
+let margins[19] = m1b_mv
 let least_mv = vecmin(margins)
 echo "g_floor_mv = $&g_floor_mv"
 echo "m1_mv = $&m1_mv"
+echo "m1b_mv = $&m1b_mv"
 echo "mn4_mv = $&mn4_mv"
 echo "ms_mv = $&ms_mv"
 echo "ms_500_mv = $&ms_500_mv"

@@ -14,8 +14,8 @@ vzm zl z dc 0
 cadc out 0 2p
 
 * sawlume wired out here so that the boost output and the mc gate can be parted
-xfvf x y g g d4 ibias vdd 0 ccii_fvf
-xzout g d z loop_b 0 ccii_zout
+xfvf x y g gm gm d4 ibias vdd 0 ccii_fvf
+xzout gm d z loop_b 0 ccii_zout
 xboost x d loop_a ibst vdd 0 boost_amp
 xbias ibias g d4 z y ibst ibuf vdd 0 bias_mirrors
 xbuf z out out ibuf vdd 0 buffer

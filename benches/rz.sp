@@ -24,8 +24,8 @@ iphl vdd pdl dc 100u
 vxml pdl xl dc 0
 vzsl zl 0 dc 0.85 ac 1
 cadcl outl 0 2p
-xfvfl xl yl gl gl d4l ibiasl vdd 0 ccii_fvf
-xzoutl gl dl zl vcl 0 ccii_zout
+xfvfl xl yl gl gml gml d4l ibiasl vdd 0 ccii_fvf
+xzoutl gml dl zl vcl 0 ccii_zout
 xboostl xl dl vcl ibstl vdd 0 boost_amp
 xbiasl ibiasl gl d4l zpl yl ibstl ibufl vdd 0 bias_mirrors
 vzpl zpl zl dc 0

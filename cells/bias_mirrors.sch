@@ -67,83 +67,83 @@ C {devices/lab_pin.sym} 80 0 0 0 {name=l34 lab=VBP}
 C {devices/lab_pin.sym} 120 30 0 1 {name=l35 lab=PR}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l36 lab=VDD}
 T {w/l 12 unit at l 6, half of mpf} 160 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 250 0 0 {name=MCR L=3 W=60 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 250 0 0 {name=MCR L=3 W=120 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 120 220 0 1 {name=l37 lab=PR}
 C {devices/lab_pin.sym} 80 250 0 0 {name=l38 lab=VBC}
 C {devices/lab_pin.sym} 120 280 0 1 {name=l39 lab=VBP}
 C {devices/lab_pin.sym} 120 250 0 1 {name=l40 lab=VDD}
-T {w/l 20 unit at l 3, half of mcf} 160 200 0 0 0.2 0.2 {}
+T {w/l 40 unit at l 3, half of mcf} 160 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MPF L=6 W=144 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -30 0 1 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l42 lab=VBP}
 C {devices/lab_pin.sym} 420 30 0 1 {name=l43 lab=PF}
 C {devices/lab_pin.sym} 420 0 0 1 {name=l44 lab=VDD}
 T {two units, 864 um2: ibf against ibz 0.62 % sigma at 10 ua} 460 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 250 0 0 {name=MCF L=3 W=120 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 250 0 0 {name=MCF L=3 W=240 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 220 0 1 {name=l45 lab=PF}
 C {devices/lab_pin.sym} 380 250 0 0 {name=l46 lab=VBC}
 C {devices/lab_pin.sym} 420 280 0 1 {name=l47 lab=G}
 C {devices/lab_pin.sym} 420 250 0 1 {name=l48 lab=VDD}
-T {w/l 40: vdsat low enough under g at 500 ua, ss 85 c} 460 200 0 0 0.2 0.2 {}
+T {w/l 80: vdsat 0.14 v, room for the level shift under g at 520 ua, fs 85 c} 460 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=MPZ L=6 W=144 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l49 lab=VDD}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l50 lab=VBP}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l51 lab=PZ}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l52 lab=VDD}
 T {two units, 864 um2: ibf against ibz 0.62 % sigma at 10 ua} 760 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 250 0 0 {name=MCZ L=3 W=120 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 250 0 0 {name=MCZ L=3 W=240 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 220 0 1 {name=l53 lab=PZ}
 C {devices/lab_pin.sym} 680 250 0 0 {name=l54 lab=VBC}
 C {devices/lab_pin.sym} 720 280 0 1 {name=l55 lab=Z}
 C {devices/lab_pin.sym} 720 250 0 1 {name=l56 lab=VDD}
-T {w/l 40: vdsat low enough under g at 500 ua, ss 85 c} 760 200 0 0 0.2 0.2 {}
+T {w/l 80: vdsat 0.14 v, room for the level shift under g at 520 ua, fs 85 c} 760 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 0 0 0 {name=MPD L=6 W=144 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l57 lab=VDD}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l58 lab=VBP}
 C {devices/lab_pin.sym} 1020 30 0 1 {name=l59 lab=PD}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l60 lab=VDD}
 T {two units, 864 um2: ibf against ibz 0.62 % sigma at 10 ua} 1060 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 250 0 0 {name=MCD L=3 W=120 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 250 0 0 {name=MCD L=3 W=240 nf=24 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 220 0 1 {name=l61 lab=PD}
 C {devices/lab_pin.sym} 980 250 0 0 {name=l62 lab=VBC}
 C {devices/lab_pin.sym} 1020 280 0 1 {name=l63 lab=D4}
 C {devices/lab_pin.sym} 1020 250 0 1 {name=l64 lab=VDD}
-T {w/l 40: vdsat low enough under g at 500 ua, ss 85 c} 1060 200 0 0 0.2 0.2 {}
+T {w/l 80: vdsat 0.14 v, room for the level shift under g at 520 ua, fs 85 c} 1060 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MPS L=6 W=72 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -30 0 1 {name=l65 lab=VDD}
 C {devices/lab_pin.sym} 1280 0 0 0 {name=l66 lab=VBP}
 C {devices/lab_pin.sym} 1320 30 0 1 {name=l67 lab=PS}
 C {devices/lab_pin.sym} 1320 0 0 1 {name=l68 lab=VDD}
 T {w/l 12 unit at l 6, half of mpf} 1360 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 250 0 0 {name=MCS L=3 W=60 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 250 0 0 {name=MCS L=3 W=120 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1320 220 0 1 {name=l69 lab=PS}
 C {devices/lab_pin.sym} 1280 250 0 0 {name=l70 lab=VBC}
 C {devices/lab_pin.sym} 1320 280 0 1 {name=l71 lab=IBST}
 C {devices/lab_pin.sym} 1320 250 0 1 {name=l72 lab=VDD}
-T {w/l 20 unit at l 3, half of mcf} 1360 200 0 0 0.2 0.2 {}
+T {w/l 40 unit at l 3, half of mcf} 1360 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 0 0 0 {name=MPU L=6 W=72 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -30 0 1 {name=l73 lab=VDD}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=l74 lab=VBP}
 C {devices/lab_pin.sym} 1620 30 0 1 {name=l75 lab=PU}
 C {devices/lab_pin.sym} 1620 0 0 1 {name=l76 lab=VDD}
 T {w/l 12 unit at l 6, half of mpf} 1660 -50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 250 0 0 {name=MCU L=3 W=60 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 250 0 0 {name=MCU L=3 W=120 nf=12 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 220 0 1 {name=l77 lab=PU}
 C {devices/lab_pin.sym} 1580 250 0 0 {name=l78 lab=VBC}
 C {devices/lab_pin.sym} 1620 280 0 1 {name=l79 lab=IBUF}
 C {devices/lab_pin.sym} 1620 250 0 1 {name=l80 lab=VDD}
-T {w/l 20 unit at l 3, half of mcf} 1660 200 0 0 0.2 0.2 {}
+T {w/l 40 unit at l 3, half of mcf} 1660 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -300 0 0 {name=MCB L=4 W=20 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -330 0 1 {name=l81 lab=VDD}
 C {devices/lab_pin.sym} 980 -300 0 0 {name=l82 lab=VB1}
 C {devices/lab_pin.sym} 1020 -270 0 1 {name=l83 lab=VB1}
 C {devices/lab_pin.sym} 1020 -300 0 1 {name=l84 lab=VDD}
 T {cascode density at 5 ua} 1060 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 -300 0 0 {name=RCB W=0.35 L=44 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 -300 0 0 {name=RCB W=0.35 L=29 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 -330 0 1 {name=l85 lab=VB1}
 C {devices/lab_pin.sym} 1300 -270 0 1 {name=l86 lab=VBC}
 C {devices/lab_pin.sym} 1280 -300 0 0 {name=l87 lab=VSS}
-T {44 squares: parts the headroom of mpf and mcf at 1.62 v, 85 c} 1340 -350 0 0 0.2 0.2 {}
+T {29 squares: parts the headroom of mpf and mcf at 1.62 v, 85 c} 1340 -350 0 0 0.2 0.2 {}
 T {wire loads written by cells/wire_loads.py: 2 fF + 1 fF a terminal, + 10 fF on a port} 0 1050 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 1130 0 0 {name=Cw_D4 value=13f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 0 1100 0 0 {name=pw_D4_p lab=D4}

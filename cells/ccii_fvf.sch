@@ -8,6 +8,7 @@ C {devices/iopin.sym} -300 -200 0 0 {name=p1 lab=X}
 C {devices/iopin.sym} -300 -160 0 0 {name=p2 lab=Y}
 C {devices/iopin.sym} -300 -120 0 0 {name=p3 lab=G}
 C {devices/iopin.sym} -300 -80 0 0 {name=p4 lab=GS}
+C {devices/iopin.sym} -300 120 0 0 {name=p9 lab=GM}
 C {devices/iopin.sym} -300 -40 0 0 {name=p5 lab=D4}
 C {devices/iopin.sym} -300 0 0 0 {name=p6 lab=VSS}
 C {devices/iopin.sym} -300 40 0 0 {name=p7 lab=VDD}
@@ -18,12 +19,18 @@ C {devices/lab_pin.sym} 80 -100 0 0 {name=l2 lab=D4}
 C {devices/lab_pin.sym} 120 -70 0 1 {name=l3 lab=Y}
 C {devices/lab_pin.sym} 120 -100 0 1 {name=l4 lab=VSS}
 T {240 um2 for offset, matched to m1} 160 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=M1 L=1 W=240 nf=24 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=M1 L=1 W=200 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -130 0 1 {name=l5 lab=G}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l6 lab=D4}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=l7 lab=X}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=l8 lab=VSS}
-T {w/l 240: vdsat 62 mv at 20 ua, ff 85 c, for the g floor} 460 -150 0 0 0.2 0.2 {}
+T {with m1b w/l 240: vdsat 62 mv at 20 ua, ff 85 c, for the g floor} 460 -150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -300 0 0 {name=M1B L=1 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 -330 0 1 {name=l20 lab=GM}
+C {devices/lab_pin.sym} 380 -300 0 0 {name=l21 lab=D4}
+C {devices/lab_pin.sym} 420 -270 0 1 {name=l22 lab=X}
+C {devices/lab_pin.sym} 420 -300 0 1 {name=l23 lab=VSS}
+T {a sixth of the follower: its current through rs lifts g above gm and returns to x} 460 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=MS L=5 W=80 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -130 0 1 {name=l9 lab=X}
 C {devices/lab_pin.sym} 680 -100 0 0 {name=l10 lab=GS}
@@ -31,19 +38,28 @@ C {devices/lab_pin.sym} 720 -70 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 720 -100 0 1 {name=l12 lab=VSS}
 T {matched to mz; w/l 16 holds the g floor, 400 um2 the random error} 760 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 100 200 0 0 {name=RC W=1.41 L=2.2 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 100 170 0 1 {name=l13 lab=G}
+C {devices/lab_pin.sym} 100 170 0 1 {name=l13 lab=GM}
 C {devices/lab_pin.sym} 100 230 0 1 {name=l14 lab=RC}
 C {devices/lab_pin.sym} 80 200 0 0 {name=l15 lab=VSS}
 T {about 0.7 kohm: zero for the 500 ua margin at ss} 140 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 200 0 0 {name=CC model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 170 0 1 {name=l16 lab=RC}
 C {devices/lab_pin.sym} 400 230 0 1 {name=l17 lab=VSS}
-T {7.2 pf beside the ms and mz gates: 67 deg at ff, 7.2 mhz bw} 440 150 0 0 0.2 0.2 {}
+T {7.2 pf beside the ms and mz gates on gm} 440 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 200 0 0 {name=CB model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 170 0 1 {name=l18 lab=D4}
 C {devices/lab_pin.sym} 700 230 0 1 {name=l19 lab=VSS}
 T {1.8 pf: holds d4 against cgs of m1} 740 150 0 0 0.2 0.2 {}
-T {slew boost: a comparator trips when x rises about 50 mv above y and mbo charges g} 1000 -760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 200 0 0 {name=RS W=1.41 L=55 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1000 170 0 1 {name=l24 lab=G}
+C {devices/lab_pin.sym} 1000 230 0 1 {name=l25 lab=GM}
+C {devices/lab_pin.sym} 980 200 0 0 {name=l26 lab=VSS}
+T {level shift: the m1b current lifts g above the ms gate} 1040 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 200 0 0 {name=CS model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1300 170 0 1 {name=l27 lab=G}
+C {devices/lab_pin.sym} 1300 230 0 1 {name=l28 lab=GM}
+T {bypass across rs: 1.5 pf, about six times c(g), holds the bandwidth} 1340 150 0 0 0.2 0.2 {}
+T {slew boost: a comparator trips when x rises about 50 mv above y and mbo charges gm} 1000 -760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -600 0 0 {name=MBD L=4 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -630 0 1 {name=lMBDs lab=VDD}
 C {devices/lab_pin.sym} 980 -600 0 0 {name=lMBDg lab=BOOST_PBIAS}
@@ -65,9 +81,9 @@ T {2 ua pull-up on kick} 1660 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -600 0 0 {name=MBO L=0.5 W=12 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -630 0 1 {name=lMBOs lab=VDD}
 C {devices/lab_pin.sym} 1880 -600 0 0 {name=lMBOg lab=KICK}
-C {devices/lab_pin.sym} 1920 -570 0 1 {name=lMBOd lab=G}
+C {devices/lab_pin.sym} 1920 -570 0 1 {name=lMBOd lab=GM}
 C {devices/lab_pin.sym} 1920 -600 0 1 {name=lMBOb lab=VDD}
-T {w 12 slews g with the ms and mz gates on a 100 ns edge at 1.62 v, 85 c} 1960 -650 0 0 0.2 0.2 {}
+T {w 12 slews gm with the ms and mz gates on a 100 ns edge at 1.62 v, 85 c} 1960 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -350 0 0 {name=MBX L=1 W=9 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -380 0 1 {name=lMBXs lab=BOOST_TAIL}
 C {devices/lab_pin.sym} 980 -350 0 0 {name=lMBXg lab=X}
@@ -123,36 +139,39 @@ C {devices/lab_pin.sym} 0 510 0 0 {name=pw_BOOST_PBIAS_m lab=VSS}
 C {devices/capa.sym} 100 480 0 0 {name=Cw_BOOST_TAIL value=5f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 100 450 0 0 {name=pw_BOOST_TAIL_p lab=BOOST_TAIL}
 C {devices/lab_pin.sym} 100 510 0 0 {name=pw_BOOST_TAIL_m lab=VSS}
-C {devices/capa.sym} 200 480 0 0 {name=Cw_D4 value=16f m=1 lvs_ignore=open}
+C {devices/capa.sym} 200 480 0 0 {name=Cw_D4 value=17f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 200 450 0 0 {name=pw_D4_p lab=D4}
 C {devices/lab_pin.sym} 200 510 0 0 {name=pw_D4_m lab=VSS}
 C {devices/capa.sym} 300 480 0 0 {name=Cw_G value=15f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 300 450 0 0 {name=pw_G_p lab=G}
 C {devices/lab_pin.sym} 300 510 0 0 {name=pw_G_m lab=VSS}
-C {devices/capa.sym} 400 480 0 0 {name=Cw_GS value=13f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 400 450 0 0 {name=pw_GS_p lab=GS}
-C {devices/lab_pin.sym} 400 510 0 0 {name=pw_GS_m lab=VSS}
-C {devices/capa.sym} 500 480 0 0 {name=Cw_IBIAS value=15f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 500 450 0 0 {name=pw_IBIAS_p lab=IBIAS}
-C {devices/lab_pin.sym} 500 510 0 0 {name=pw_IBIAS_m lab=VSS}
-C {devices/capa.sym} 600 480 0 0 {name=Cw_KICK value=6f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 600 450 0 0 {name=pw_KICK_p lab=KICK}
-C {devices/lab_pin.sym} 600 510 0 0 {name=pw_KICK_m lab=VSS}
-C {devices/capa.sym} 700 480 0 0 {name=Cw_KICK_TAIL value=4f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 700 450 0 0 {name=pw_KICK_TAIL_p lab=KICK_TAIL}
-C {devices/lab_pin.sym} 700 510 0 0 {name=pw_KICK_TAIL_m lab=VSS}
-C {devices/capa.sym} 800 480 0 0 {name=Cw_MIRROR value=6f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 800 450 0 0 {name=pw_MIRROR_p lab=MIRROR}
-C {devices/lab_pin.sym} 800 510 0 0 {name=pw_MIRROR_m lab=VSS}
-C {devices/capa.sym} 900 480 0 0 {name=Cw_RC value=4f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 900 450 0 0 {name=pw_RC_p lab=RC}
-C {devices/lab_pin.sym} 900 510 0 0 {name=pw_RC_m lab=VSS}
-C {devices/capa.sym} 1000 480 0 0 {name=Cw_TRIP value=5f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 1000 450 0 0 {name=pw_TRIP_p lab=TRIP}
-C {devices/lab_pin.sym} 1000 510 0 0 {name=pw_TRIP_m lab=VSS}
-C {devices/capa.sym} 1100 480 0 0 {name=Cw_X value=15f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 1100 450 0 0 {name=pw_X_p lab=X}
-C {devices/lab_pin.sym} 1100 510 0 0 {name=pw_X_m lab=VSS}
-C {devices/capa.sym} 1200 480 0 0 {name=Cw_Y value=14f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 1200 450 0 0 {name=pw_Y_p lab=Y}
-C {devices/lab_pin.sym} 1200 510 0 0 {name=pw_Y_m lab=VSS}
+C {devices/capa.sym} 400 480 0 0 {name=Cw_GM value=17f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 400 450 0 0 {name=pw_GM_p lab=GM}
+C {devices/lab_pin.sym} 400 510 0 0 {name=pw_GM_m lab=VSS}
+C {devices/capa.sym} 500 480 0 0 {name=Cw_GS value=13f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 500 450 0 0 {name=pw_GS_p lab=GS}
+C {devices/lab_pin.sym} 500 510 0 0 {name=pw_GS_m lab=VSS}
+C {devices/capa.sym} 600 480 0 0 {name=Cw_IBIAS value=15f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 600 450 0 0 {name=pw_IBIAS_p lab=IBIAS}
+C {devices/lab_pin.sym} 600 510 0 0 {name=pw_IBIAS_m lab=VSS}
+C {devices/capa.sym} 700 480 0 0 {name=Cw_KICK value=6f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 700 450 0 0 {name=pw_KICK_p lab=KICK}
+C {devices/lab_pin.sym} 700 510 0 0 {name=pw_KICK_m lab=VSS}
+C {devices/capa.sym} 800 480 0 0 {name=Cw_KICK_TAIL value=4f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 800 450 0 0 {name=pw_KICK_TAIL_p lab=KICK_TAIL}
+C {devices/lab_pin.sym} 800 510 0 0 {name=pw_KICK_TAIL_m lab=VSS}
+C {devices/capa.sym} 900 480 0 0 {name=Cw_MIRROR value=6f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 900 450 0 0 {name=pw_MIRROR_p lab=MIRROR}
+C {devices/lab_pin.sym} 900 510 0 0 {name=pw_MIRROR_m lab=VSS}
+C {devices/capa.sym} 1000 480 0 0 {name=Cw_RC value=4f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 1000 450 0 0 {name=pw_RC_p lab=RC}
+C {devices/lab_pin.sym} 1000 510 0 0 {name=pw_RC_m lab=VSS}
+C {devices/capa.sym} 1100 480 0 0 {name=Cw_TRIP value=5f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 1100 450 0 0 {name=pw_TRIP_p lab=TRIP}
+C {devices/lab_pin.sym} 1100 510 0 0 {name=pw_TRIP_m lab=VSS}
+C {devices/capa.sym} 1200 480 0 0 {name=Cw_X value=16f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 1200 450 0 0 {name=pw_X_p lab=X}
+C {devices/lab_pin.sym} 1200 510 0 0 {name=pw_X_m lab=VSS}
+C {devices/capa.sym} 1300 480 0 0 {name=Cw_Y value=14f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 1300 450 0 0 {name=pw_Y_p lab=Y}
+C {devices/lab_pin.sym} 1300 510 0 0 {name=pw_Y_m lab=VSS}

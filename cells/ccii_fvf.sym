@@ -19,10 +19,12 @@ L 4 100 -40 80 -40 {}
 L 4 100 -20 80 -20 {}
 L 4 100 0 80 0 {}
 L 4 100 20 80 20 {}
+L 4 100 40 80 40 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=X dir=inout}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=Y dir=inout}
 B 5 97.5 -42.5 102.5 -37.5 {name=G dir=inout}
 B 5 97.5 -22.5 102.5 -17.5 {name=GS dir=inout}
+B 5 97.5 37.5 102.5 42.5 {name=GM dir=inout}
 B 5 -102.5 -2.5 -97.5 2.5 {name=D4 dir=inout}
 B 5 97.5 17.5 102.5 22.5 {name=IBIAS dir=inout}
 B 5 97.5 -2.5 102.5 2.5 {name=VDD dir=inout}
@@ -35,5 +37,6 @@ T {D4} -75 -6 0 0 0.2 0.2 {}
 T {VSS} -75 14 0 0 0.2 0.2 {}
 T {VDD} 75 -6 0 1 0.2 0.2 {}
 T {IBIAS} 75 14 0 1 0.2 0.2 {}
+T {GM} 75 34 0 1 0.2 0.2 {}
 T {@symname} 0 -80 0 0 0.25 0.25 {}
 T {@name} 0 65 0 0 0.25 0.25 {}

@@ -18,11 +18,11 @@ cbias bench ibias 1p
 * blocks as wired in sawlume_core
 xbias ibias gbias d4 z y ibst ibuf vdd vss bias_mirrors
 vibf gbias g 0
-xfvf x y g gs d4 ibias vdd vss ccii_fvf
+xfvf x y g gs gm d4 ibias vdd vss ccii_fvf
 
 * loop break at the ms gate, both injections off outside the loop-gain runs
-vinj gs g dc 0 ac 0
-iinj 0 g dc 0 ac 0
+vinj gs gm dc 0 ac 0
+iinj 0 gm dc 0 ac 0
 
 * photodiode stand-in
 ix bench x dc 100u ac 0
@@ -36,8 +36,8 @@ ry yref y 10k
 * z held by the bench, its current is ibz
 vz z 0 0.85
 
-* mz stand-in on g, and the diode loads of ibst and ibuf
-xmz dz g vss vss sky130_fd_pr__nfet_01v8 L=5 W=80 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
+* mz stand-in on gm, and the diode loads of ibst and ibuf
+xmz dz gm vss vss sky130_fd_pr__nfet_01v8 L=5 W=80 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 vdz dz 0 0.45
 xbst ibst ibst vss vss sky130_fd_pr__nfet_01v8_lvt L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
@@ -107,7 +107,7 @@ foreach current 10u 20u 50u 100u 200u 500u
   alter vinj acmag=0
   alter iinj acmag=1
   ac dec 40 10 3g
-  let tv = -{$vplot}.v(g) / {$vplot}.v(gs)
+  let tv = -{$vplot}.v(gm) / {$vplot}.v(gs)
   let ti = (1 + i(vinj)) / (-i(vinj))
   let loop = (tv * ti - 1) / (tv + ti + 2)
   let loop_db = db(loop)
@@ -151,7 +151,7 @@ set vplot = $curplot
 alter vinj acmag=0
 alter iinj acmag=1
 ac dec 10 10 1k
-let tv = -{$vplot}.v(g) / {$vplot}.v(gs)
+let tv = -{$vplot}.v(gm) / {$vplot}.v(gs)
 let ti = (1 + i(vinj)) / (-i(vinj))
 let loop = (tv * ti - 1) / (tv + ti + 2)
 let lg_520_db = db(loop[0])
