@@ -97,7 +97,7 @@ figure is the worst settled OUT - Z of the function bench in the same run
      - both
      - input
      - Bias voltage for X, through 10 kOhm
-     - 0.43 to 0.45 V, pin current mean -58 nA and sigma 154 nA
+     - 0.42 to 0.48 V, pin current mean -58 nA and sigma 154 nA
    * - Z
      - both
      - output
@@ -133,7 +133,7 @@ IBIAS window say so in the generated table.
    * - Temperature
      - -40 to 85 C
    * - Y
-     - 0.43 to 0.45 V, from 10 kOhm
+     - 0.42 to 0.48 V, from 10 kOhm
    * - IBIAS
      - 18 to 22 uA, from 10 MOhm and 1 pF
    * - Photocurrent

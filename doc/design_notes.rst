@@ -163,7 +163,102 @@ Operating window
    -6.3 mV with IBIAS at 18 uA and Y at 0.46 V, and -3.3 mV with IBIAS at
    19 uA (``signoff sim records/crossings.toml headroom --corner
    sf_1v98_85c``), against 3.5 mV with Y at 0.45 V, so the window's top was
-   brought to Y = 0.45 V.
+   brought to Y = 0.45 V. The level shift of the next entry then widened the
+   window to Y of 0.42 to 0.48 V with IBIAS of 18 to 22 uA.
+
+G floor at the top of the window
+   With Y at 0.48 V the G floor read -25.7 mV at sf, 1.98 V, 85 C with IBIAS at
+   18 uA (``signoff sim records/crossings.toml headroom --corner sf_1v98_85c
+   --at y_bias=0.48 --at i_bias=18u``). M1's drain is G = Vgs(MS) at Ibf, so
+   G had to rise against X by at least 35 mV at low current while G at
+   520 uA, which the Ibf cascode MCF must stay below, rose as little as
+   possible. More Ibf would need about 2.3 times the current for 35 mV in
+   moderate inversion, and the random error grows with Ibf + Ix. A lower W/L
+   of MS and MZ raises G at 520 uA by several times what it gains at 20 uA. A
+   resistor between G and the MS gate carrying a current of its own puts that
+   current's mismatch in the copy.
+
+   The shift kept here carries no current of its own. M1 is split into M1
+   (200/1, drain G) and M1B (40/1, drain GM), with one gate and source. The
+   current of M1B, a sixth of Ibf, flows from G through RS (res_high_po 1.41 by
+   55 um, about 13 kOhm when hot) into GM and back into X, so MS still
+   carries exactly Ibf + Ix and Iz is untouched. MS and MZ have their gates on
+   GM, and the compensation RC and CC and the slew-boost output MBO moved from
+   G to GM, so G holds only the M1 and MCF drains. RS then forms its pole with
+   those few hundred fF, and CS (cap_mim_m3_1 27 by 27 um, 1.5 pF) across RS
+   bypasses it. M1B has the G - X of the design without the shift, which the
+   headroom bench holds above its Vdsat (``m1b_mv``, at least 23.0 mV).
+
+   The shift, 37 mV at sf, 1.98 V, 85 C and 18 uA, grows with IBIAS and the
+   resistor corner to about 53 mV at ss, 1.62 V, 85 C and 22 uA, where G at
+   520 uA sets the ceiling. Five attempts were run on the headroom bench at
+   the window's ends (``signoff sim signoff/sawlume.toml headroom --corner
+   tt,ss,ff --at y_bias=0.42,0.48 --at i_bias=18u,22u`` and the same on
+   ``records/crossings.toml`` over its ten crossings, leaf schematics).
+
+   ==========================================  ==========  ======  ======
+   Attempt                                     G floor     MCF     MPF
+   ==========================================  ==========  ======  ======
+   RS alone, RCB 44 squares                    11.7        -43.5   35.5
+   RCB 54 squares                              11.6        -87.4   65.8
+   RCB 36 squares                              11.7        -8.1    10.5
+   MCF, MCZ, MCD 240/3, RCB 36 squares         11.7        -16.3   57.4
+   the same with RCB 29 squares                11.7        14.3    36.5
+   ==========================================  ==========  ======  ======
+
+   Each figure is the least margin in mV over the corners, crossings and
+   window ends. A longer RCB lowers the cascode bias VBC and with it PF, the
+   MPF drain, so it moved the margin the wrong way. With RCB alone, MCF at fs
+   and MPF at ss with the resistors low traded against each other with
+   nothing left over. MCF was in strong inversion (Vdsat 187 mV at 22 uA, fs,
+   1.62 V, 85 C), so doubling the width of the 20 uA cascodes (and of MCR, MCS
+   and MCU to keep their density) added about 46 mV to the sum of the MPF and
+   MCF margins (its Vdsat fell to 141 mV there), and RCB at 29 squares
+   shares it out.
+
+   ==========================================  ==============  ==============
+   Figure                                      without shift   level shift
+   ==========================================  ==============  ==============
+   G floor, sf, 1.98 V, 85 C, 18 uA, Y 0.48 V  -25.7 mV        11.7 mV
+   least headroom margin, new window           -25.7 mV        11.7 mV
+   least MPF margin, new window                35.5 mV         36.5 mV
+   FVF loop gain at 500 uA, least, new window  46.4 dB         46.4 dB
+   pm_fvf at tt, ss, ff (degrees)              70.7 69.8 66.9  70.1 72.3 65.5
+   pm_fvf at ff, 1.62 V, -40 C (degrees)       63.0            64.0
+   bw at 10 uA, tt, ss, ff (MHz)               7.28 7.44 7.38  7.25 7.31 7.49
+   bw at ss, 1.62 V, 85 C (MHz)                5.72            5.72
+   Rz at 100 uA, tt, ss, ff (MOhm)             78.5 74.7 66.2  57.2 49.2 57.9
+   random error at 10 uA, expected             1.169 %         1.167 %
+   supply current at tt (mA)                   0.2437          0.2437
+   ==========================================  ==============  ==============
+
+   The margins are over the three corners and the ten crossings at the
+   supply, temperature and window ends. The bandwidth, loop margins, Rz and
+   supply current are from ``signoff sim signoff/sawlume.toml BENCH --corner
+   tt,ss,ff --schematic`` and the same on ``records/crossings.toml`` for the
+   crossings, on the schematic in both columns. The FVF loop gain at
+   Y = 0.42 V is held by the row ``headroom_fvf_loop_window``. Rz falls
+   because the higher cascode bias leaves MPZ less Vsd (with RCB at 44
+   squares it read 142 MOhm at tt). It stays far above the 30 MOhm that the
+   Z window term of the error budget needs.
+
+   The random error is the sum in quadrature of
+   per-device sensitivities (each threshold moved by 1 mV through
+   ``delvto`` at tt, Ix = 10 uA, Z at 0.85 V) scaled by the kit's sigma for
+   that device, which in the combined library is one slope a device type
+   (3.356 mV um for nfet_01v8, 5.856 mV um for pfet_01v8) with its small W
+   and L factors. That reading gives 1.169 % where the entry on the random
+   error above gives 1.21 %. M1B and RS contribute nothing, because their
+   current returns to X, and the wider cascodes 0.013 % each.
+
+   CS trades bandwidth against the FVF margin. At 38 by 38 um (2.9 pF) the
+   margin at ff was 67.2 degrees and the bandwidth at ss, 1.62 V, 85 C
+   5.57 MHz, and at 50 by 50 um 67.5 degrees and 5.57 MHz. At 27 by 27 um both
+   match the design without the shift within 1.5 degrees, so that size was
+   kept. The slew boost now charges GM, behind CS and RS from G, and the
+   peak V(X) on the function bench reads at most 0.79 V over the corners,
+   supply, temperature and window ends, and 0.80 V at fs with the same points
+   (``x_excursion_window``, schematic).
 
 Slew boost slowed by the drawn wiring
    On the first extraction of the drawn core every peak of V(X) in the function

@@ -18,12 +18,13 @@ resistance is multiplied by the stage's gain.
  IBIAS ──► bias_mirrors ── Ibf ─► G      Ibd ─► D4     Ibz ─► Z     Iby ◄─ Y
             │                            IBST ─► boost_amp      IBUF ─► buffer
  Y ──────► ccii_fvf     MN4 diode (source Y, gate and drain D4)
- X ◄── PD   │           M1 follower (gate D4, source X, drain G)
-            │           MS shunt (gate GS = G, drain X), RC at G, bypass at D4
-            │           slew boost: comparator on X against Y drives a PMOS into G
-            G
+ X ◄── PD   │           M1 follower (gate D4, source X, drain G), M1B beside it (drain GM)
+            │           RS with its bypass CS from G down to GM
+            │           MS shunt (gate GS = GM, drain X), RC at GM, bypass at D4
+            │           slew boost: comparator on X against Y drives a PMOS into GM
+            GM
             ▼
- Z ◄────── ccii_zout    MZ (gate G, drain D), MC cascode (source D, drain Z, gate VC)
+ Z ◄────── ccii_zout    MZ (gate GM, drain D), MC cascode (source D, drain Z, gate VC)
  │         boost_amp    lvt PMOS pair on X and D, folded, drives VC so that V(D) = V(X)
  ├── RL (res_high_po, 505 Ohm) ── VREF
  └──► buffer            lvt NMOS pair, two stages, Miller RC ──► OUT ── 2 pF
@@ -33,6 +34,11 @@ MS carries the follower bias plus the photocurrent, Ibf + Ix. MZ shares its gate
 drain held at V(X), carries the same current. The matched Ibz is taken from it at Z, so
 Iz = Ix. The photodiode shunt passes about 0.13 uA into X and is part of Ix, because Ix is
 measured entering X.
+
+M1's drain G must stay above X by its Vdsat and 50 mV, while G at low current is only the
+Vgs of MS. M1B, a sixth of the follower, passes its share of Ibf from G through RS into GM,
+the gate net of MS and MZ, and on into X, so G sits about 30 to 50 mV above GM. That current
+returns to X, so MS still carries exactly Ibf + Ix and the shift adds nothing to the copy.
 
 Only Ibf charges the compensation network at G, which on its own would let a laser turn-on
 step (10 to 500 uA in 100 ns) throw X far above its bias. A slew boost in `ccii_fvf` compares X
@@ -48,7 +54,7 @@ keeper on KICK hold MBO off while IBIAS is absent.
 |---|---|
 | Supply | 1.62 to 1.98 V |
 | Temperature | -40 to 85 C |
-| Y | 0.43 to 0.45 V, from 10 kOhm |
+| Y | 0.42 to 0.48 V, from 10 kOhm |
 | IBIAS | 18 to 22 uA, from 10 MOhm and 1 pF |
 | Photocurrent | 10 to 500 uA, edges of 100 ns or slower |
 | Z load | res_high_po W 1.41 um, L 1.0 um (about 505 Ohm) to a reference near 1.0 V |
@@ -130,8 +136,8 @@ wire-load capacitors into `cells/lvs/`, and with them the core's LVS netlist
 
 | Cell | Ports | Contents |
 |---|---|---|
-| `ccii_fvf` | X Y G GS D4 IBIAS VDD VSS | M1, MN4, MS, RC at G, bypass at D4, slew boost |
-| `ccii_zout` | G D Z VC VSS | MZ, MC |
+| `ccii_fvf` | X Y G GS GM D4 IBIAS VDD VSS | M1, M1B, MN4, MS, level shift RS and CS, RC at GM, bypass at D4, slew boost |
+| `ccii_zout` | G D Z VC VSS | MZ, MC (G is joined to GM one level up) |
 | `boost_amp` | INP INN OUT IB VDD VSS | folded gain stage with capacitor at VC |
 | `bias_mirrors` | IBIAS G D4 Z Y IBST IBUF VDD VSS | NMOS reference, PMOS low-voltage cascode sources, Y sink |
 | `buffer` | IN FB OUT IB VDD VSS | two-stage Miller unity-gain buffer |
@@ -139,7 +145,7 @@ wire-load capacitors into `cells/lvs/`, and with them the core's LVS netlist
 | `sawlume` | VDD VSS IBIAS X Y Z OUT | core and buffer |
 | `ccii_base` | VDD VSS IBIAS X Y Z | baseline for the Rz comparison |
 
-GS (the MS gate) and FB (the buffer's inverting input) are tied to G and OUT one level up, so
+GS (the MS gate) and FB (the buffer's inverting input) are tied to GM and OUT one level up, so
 that the loop-gain benches can break those loops. Each leaf schematic carries its estimated
 wire loads as ideal capacitors, one a net, set by `cells/wire_loads.py` (2 fF plus 1 fF a
 device terminal, plus 10 fF on a port). They are marked `lvs_ignore`, so a netlist written for
