@@ -229,6 +229,8 @@ G floor at the top of the window
    bw at ss, 1.62 V, 85 C (MHz)                5.72            5.72
    Rz at 100 uA, tt, ss, ff (MOhm)             78.5 74.7 66.2  57.2 49.2 57.9
    random error at 10 uA, expected             1.169 %         1.167 %
+   random error at 10 uA, 100 samples          1.077 %         1.137 %
+   Vx - Vy offset sigma, 30 samples            0.43 mV         0.47 mV
    supply current at tt (mA)                   0.2437          0.2437
    ==========================================  ==============  ==============
 
@@ -249,7 +251,10 @@ G floor at the top of the window
    (3.356 mV um for nfet_01v8, 5.856 mV um for pfet_01v8) with its small W
    and L factors. That reading gives 1.169 % where the entry on the random
    error above gives 1.21 %. M1B and RS contribute nothing, because their
-   current returns to X, and the wider cascodes 0.013 % each.
+   current returns to X, and the wider cascodes 0.013 % each. The 100-sample
+   sigma (``signoff sim signoff/sawlume.toml mismatch --corner tt --schematic
+   --samples 100``) moved by 0.06 %, within its standard error of about 7 %,
+   because the new devices redraw every sample.
 
    CS trades bandwidth against the FVF margin. At 38 by 38 um (2.9 pF) the
    margin at ff was 67.2 degrees and the bandwidth at ss, 1.62 V, 85 C
