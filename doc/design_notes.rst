@@ -227,6 +227,7 @@ G floor at the top of the window
    pm_fvf at ff, 1.62 V, -40 C (degrees)       63.0            64.0
    bw at 10 uA, tt, ss, ff (MHz)               7.28 7.44 7.38  7.25 7.31 7.49
    bw at ss, 1.62 V, 85 C (MHz)                5.72            5.72
+   the same, least at the window ends (MHz)    5.51            5.53
    Rz at 100 uA, tt, ss, ff (MOhm)             78.5 74.7 66.2  57.2 49.2 57.9
    random error at 10 uA, expected             1.169 %         1.167 %
    random error at 10 uA, 100 samples          1.077 %         1.137 %
