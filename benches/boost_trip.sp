@@ -22,12 +22,12 @@ let boost = abs(@m.xfvf.xmbo.msky130_fd_pr__pfet_01v8[id])
 let x_trip = -1
 meas dc x_trip when boost=100n cross=1
 if x_trip < -0.05
-  echo "boost_trip: the boost never sources 100 nA into g"
+  echo "boost_trip: the boost never sources 100 nA into gm"
   quit 1
 end
 let trip_mv = 1e3 * x_trip
 
-* mbo current with x at y adds one for one to iz
+* mbo current into gm with x at y adds one for one to iz
 meas dc leak find boost at=0
 let leak_na = 1e9 * leak
 echo "trip_mv = $&trip_mv"

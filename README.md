@@ -40,12 +40,12 @@ Vgs of MS. M1B, a sixth of the follower, passes its share of Ibf from G through 
 the gate net of MS and MZ, and on into X, so G sits about 30 to 50 mV above GM. That current
 returns to X, so MS still carries exactly Ibf + Ix and the shift adds nothing to the copy.
 
-Only Ibf charges the compensation network at G, which on its own would let a laser turn-on
+Only Ibf charges the compensation network at GM, which on its own would let a laser turn-on
 step (10 to 500 uA in 100 ns) throw X far above its bias. A slew boost in `ccii_fvf` compares X
 with Y (a 1.5 to 1 lvt PMOS pair on a 24 uA tail) and, once X is 35 to 55 mV above Y (on the
 leaf schematics in the run of the results below), pulls
-KICK low so that MBO charges G from the supply. With X at Y it is off and passes well under a
-picoampere into G. MBE, in series with the comparator's pull-down and gated by IBIAS, and a
+KICK low so that MBO charges GM from the supply. With X at Y it is off and passes well under a
+picoampere into GM. MBE, in series with the comparator's pull-down and gated by IBIAS, and a
 keeper on KICK hold MBO off while IBIAS is absent.
 
 ## Operating conditions
@@ -111,7 +111,7 @@ tt. The project's own rows, from the same run:
 | Least headroom margin, also at the window ends (mV) | >= 0 | leaf schematics | 14.9 |
 | FVF loop gain at 500 uA, where MS and MZ may be in triode (dB) | >= 40 | leaf schematics | 49.8 |
 | Slew-boost trip, X above Y, crossings and window ends (mV) | >= 25 | leaf schematics | 35.3 |
-| Slew-boost current into G with X at Y, also over 30 samples (nA) | <= 10 | leaf schematics | 2.2e-5 |
+| Slew-boost current into GM with X at Y, also over 30 samples (nA) | <= 10 | leaf schematics | 2.2e-5 |
 | Transfer error that the model predicts, Ix 10 to 500 uA, Z 0.7 to 1.0 V (%) | <= 1.0 | model | 0.044 |
 
 Over the 30 offset samples the Vx - Vy offset has a mean of -2.0 mV (the different Vds of M1
@@ -221,7 +221,7 @@ sign-off.
 | `func` | photocurrent stepped 10, 50, 200, 500, 100, 10, then straight to 500 and back to 10 uA, 100 ns edges; settled error, ripple and peak V(X) |
 | `startup` | supply ramp over 10 us, photodiode lit at its end, a second circuit with IBIAS 5 us late; settling to Ix and to its own level, ripple, OUT - Z, Ix against the lit current |
 | `headroom` | leaf-wired; saturation margin of every matched device at Ix of 0, 10 and 500 uA and Z of 0.7 and 1.0 V, and the FVF loop gain at 500 uA |
-| `boost_trip` | leaf-wired; X swept against Y, the X - Y at which the slew boost sources 100 nA into G and its current with X at Y |
+| `boost_trip` | leaf-wired; X swept against Y, the X - Y at which the slew boost sources 100 nA into GM and its current with X at Y |
 | `mismatch` | DC at 10 uA with Z at 0.85 V, signed Iz/Ix - 1, one mismatch sample a run |
 | `mismatch_range` | DC at 10, 100 and 500 uA, each sample's two-point fit; run by `make mismatch-range` only |
 | `buffer_offset` | the buffer alone on 2 pF, OUT - IN, one mismatch sample a run |
