@@ -12,22 +12,22 @@ vref vref 0 dc 1
 vzm zl z dc 0
 cadc out 0 2p
 
-* sawlume wired out here so that the shunt's output, g and gs can be parted
-xfvf x y g gs loop_a d4 ibias vdd 0 ccii_fvf
-xzout g d z vc 0 ccii_zout
+* sawlume wired out here so that the shunt's output, gm and gs can be parted
+xfvf x y g gs gm loop_a d4 ibias vdd 0 ccii_fvf
+xzout gm d z vc 0 ccii_zout
 xboost x d vc ibst vdd 0 boost_amp
 xbias ibias g d4 z y ibst ibuf vdd 0 bias_mirrors
 xbuf z out out ibuf vdd 0 buffer
 vinj x loop_a dc 0 ac 0
 iinj 0 loop_a dc 0 ac 0
 
-* g integrates ibf - i(m1), so x returns to y at any free operating point. g and gs are
-* held instead from the level that g takes at 10 ua, each through 1 mh (open at ac), and
+* g integrates ibf - i(m1), so x returns to y at any free operating point. gm and gs are
+* held instead from the level that gm takes at 10 ua, each through 1 mh (open at ac), and
 * the photocurrent is raised until the shunt carries what the loop is judged at
-rjoin g gs 1
+rjoin gm gs 1
 vhold hold 0 dc 0
-rhold hold hold_g 1e12
-lhold hold_g g 1e6
+rhold hold hold_m 1e12
+lhold hold_m gm 1e6
 rhold_s hold hold_s 1e12
 lhold_s hold_s gs 1e6
 
@@ -37,8 +37,8 @@ option reltol=1e-5 abstol=1e-13
 set wr_singlescale
 set wr_vecnames
 op
-let g_level = v(g)
-alter vhold dc = g_level
+let gm_level = v(gm)
+alter vhold dc = gm_level
 alter rhold = 1
 alter rhold_s = 1
 alter rjoin = 1e15
