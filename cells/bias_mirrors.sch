@@ -139,11 +139,11 @@ C {devices/lab_pin.sym} 980 -300 0 0 {name=l82 lab=VB1}
 C {devices/lab_pin.sym} 1020 -270 0 1 {name=l83 lab=VB1}
 C {devices/lab_pin.sym} 1020 -300 0 1 {name=l84 lab=VDD}
 T {cascode density at 5 ua} 1060 -350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1300 -300 0 0 {name=RCB W=0.35 L=29 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 -300 0 0 {name=RCB W=0.35 L=28 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1300 -330 0 1 {name=l85 lab=VB1}
 C {devices/lab_pin.sym} 1300 -270 0 1 {name=l86 lab=VBC}
 C {devices/lab_pin.sym} 1280 -300 0 0 {name=l87 lab=VSS}
-T {29 squares: parts the headroom of mpf and mcf at 1.62 v, 85 c} 1340 -350 0 0 0.2 0.2 {}
+T {28 um, two 14 um strips: parts the headroom of mpf and mcf at 1.62 v, 85 c} 1340 -350 0 0 0.2 0.2 {}
 T {wire loads written by cells/wire_loads.py: 2 fF + 1 fF a terminal, + 10 fF on a port} 0 1050 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 1130 0 0 {name=Cw_D4 value=13f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 0 1100 0 0 {name=pw_D4_p lab=D4}

@@ -43,7 +43,7 @@ XMCU IBUF VBC PU VDD sky130_fd_pr__pfet_01v8_lvt L=3 W=120 nf=12 ad='int((nf+1)/
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMCB VB1 VB1 VDD VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=20 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XRCB VBC VB1 VSS sky130_fd_pr__res_high_po W=0.35 L=29 mult=1 m=1
+XRCB VBC VB1 VSS sky130_fd_pr__res_high_po W=0.35 L=28 mult=1 m=1
 Cw_D4 D4 VSS 13f m=1
 Cw_G G VSS 13f m=1
 Cw_IBIAS IBIAS VSS 21f m=1

@@ -1,9 +1,10 @@
 # sizes, from the leaf schematics
 # MOS: name generator w/finger l nf units drain gate source body
 set devices {
-    MS   nfet_01v8      10   5     8   8  X           G           VSS         VSS
-    MZ   nfet_01v8      10   5     8   8  D           G           VSS         VSS
-    M1   nfet_01v8_lvt  10   1     24  4  G           D4          X           VSS
+    MS   nfet_01v8      10   5     8   8  X           GM          VSS         VSS
+    MZ   nfet_01v8      10   5     8   8  D           GM          VSS         VSS
+    M1   nfet_01v8_lvt  10   1     20  4  G           D4          X           VSS
+    M1B  nfet_01v8_lvt  10   1     4   1  GM          D4          X           VSS
     MN4  nfet_01v8_lvt  10   1     24  4  D4          D4          Y           VSS
     MC   nfet_01v8_lvt  10   0.5   20  1  Z           VC          D           VSS
     MHB  nfet_01v8      3.2  4     1   1  SHUNT_BIAS  IBIAS       VSS         VSS
@@ -41,24 +42,25 @@ set devices {
     MNC  nfet_01v8      4    4     1   1  NC          IBIAS       VSS         VSS
     MNCC nfet_01v8_lvt  5    1     3   1  VBC         IBIAS       NC          VSS
     MPR  pfet_01v8      9    6     8   1  PR          VBP         VDD         VDD
-    MCR  pfet_01v8_lvt  10   3     6   1  VBP         VBC         PR          VDD
+    MCR  pfet_01v8_lvt  10   3     12  1  VBP         VBC         PR          VDD
     MPF  pfet_01v8      9    6     16  4  PF          VBP         VDD         VDD
-    MCF  pfet_01v8_lvt  10   3     12  4  G           VBC         PF          VDD
+    MCF  pfet_01v8_lvt  10   3     24  4  G           VBC         PF          VDD
     MPZ  pfet_01v8      9    6     16  4  PZ          VBP         VDD         VDD
-    MCZ  pfet_01v8_lvt  10   3     12  4  Z           VBC         PZ          VDD
+    MCZ  pfet_01v8_lvt  10   3     24  4  Z           VBC         PZ          VDD
     MPD  pfet_01v8      9    6     16  4  PD          VBP         VDD         VDD
-    MCD  pfet_01v8_lvt  10   3     12  4  D4          VBC         PD          VDD
+    MCD  pfet_01v8_lvt  10   3     24  4  D4          VBC         PD          VDD
     MPS  pfet_01v8      9    6     8   1  PS          VBP         VDD         VDD
-    MCS  pfet_01v8_lvt  10   3     6   1  IBST        VBC         PS          VDD
+    MCS  pfet_01v8_lvt  10   3     12  1  IBST        VBC         PS          VDD
     MPU  pfet_01v8      9    6     8   1  PU          VBP         VDD         VDD
-    MCU  pfet_01v8_lvt  10   3     6   1  IBUF        VBC         PU          VDD
+    MCU  pfet_01v8_lvt  10   3     12  1  IBUF        VBC         PU          VDD
     MCB  pfet_01v8_lvt  5    4     4   1  VB1         VB1         VDD         VDD
 }
 # resistors: name generator w l segments bottom top
 set resistors {
-    RC   res_high_po_1p41 1.41 2.8  1  G   RC
-    RCB  res_high_po_0p35 0.35 44   4  VBC VB1
+    RC   res_high_po_1p41 1.41 2.8  1  GM  RC
+    RCB  res_high_po_0p35 0.35 28   2  VBC VB1
     RH   res_high_po_0p35 0.35 48   4  VSS SHUNT_GATE
+    RS   res_high_po_1p41 1.41 55   5  G   GM
 }
 # MIM capacitors: name w l nx ny top bottom
 set capacitors {
@@ -66,27 +68,29 @@ set capacitors {
     CB   25   25   2 2  D4  VSS
     CCB  6    6    1 1  VC  VSS
     CK   30   30   1 1  CEILING VDD
+    CS   27   27   1 1  G   GM
 }
 
 # floorplan, bottom row first; cc marks a common-centroid group with end dummies,
 # and a trailing k/n takes piece k of a group folded over n rows
 set rows {
-    {{MC} {MNRC MNYC MNPC} {MNR MNY MNP} {cc M1 MN4}}
+    {{MC} {MNRC MNYC MNPC} {MNR MNY MNP} {cc M1 MN4} {M1B}}
     {{MHB MHQ MHP MHM MHS} {cc MS MZ} {MB0 MB1 MB2 MNC1 MNC2 MBC} {cc MN1 MN2} {MNC MNCC}}
-    {{cc MHX MHY} {MHT MHD} {res RC RCB RH} {cc MIP MIN} {cc MP1 MP2} {MPB MPT MPB2}}
+    {{cc MHX MHY} {MHT MHD} {res RC RCB RH RS} {cc MIP MIN} {cc MP1 MP2} {MPB MPT MPB2}}
     {{cc MPF MPZ MPD 0/2} {MCB}}
     {{cc MPF MPZ MPD 1/2} {MR MK}}
     {{MPR MPS MPU} {MCU}}
-    {{cc MCF MCZ MCD} {MCR MCS}}
+    {{cc MCF MCZ MCD 0/2} {MCR}}
+    {{cc MCF MCZ MCD 1/2} {MCS}}
 }
 set ms_row 1
 
 # rows drawn upside down, so that neighbours share the straps of their common nets
-set flipped_rows {0 1 3 5}
+set flipped_rows {0 1 3 5 7}
 
 # the capacitors sit in a line over the PMOS rows from this one up, clear of the met3 risers
 set cap_row 3
-set cap_order {CC CB CCB CK}
+set cap_order {CC CB CCB CK CS}
 
 # strap widths
 array set track_width {VSS 2.0 VDD 1.5 X 1.5 D 1.5 Z 1.0}
