@@ -20,18 +20,18 @@ C {devices/lab_pin.sym} 80 -100 0 0 {name=l2 lab=D4}
 C {devices/lab_pin.sym} 120 -70 0 1 {name=l3 lab=Y}
 C {devices/lab_pin.sym} 120 -100 0 1 {name=l4 lab=VSS}
 T {240 um2 for offset, matched to m1} 160 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=M1 L=1 W=200 nf=20 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -100 0 0 {name=M1 L=1 W=160 nf=16 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -130 0 1 {name=l5 lab=G}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l6 lab=D4}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=l7 lab=X}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=l8 lab=VSS}
 T {with m1b w/l 240: vdsat 62 mv at 20 ua, ff 85 c, for the g floor} 460 -150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -300 0 0 {name=M1B L=1 W=40 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -300 0 0 {name=M1B L=1 W=80 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 -330 0 1 {name=l20 lab=GM}
 C {devices/lab_pin.sym} 380 -300 0 0 {name=l21 lab=D4}
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l22 lab=X}
 C {devices/lab_pin.sym} 420 -300 0 1 {name=l23 lab=VSS}
-T {a sixth of the follower: its current through rs lifts g above gm and returns to x} 460 -350 0 0 0.2 0.2 {}
+T {a third of the follower: its current through rs lifts g above gm and returns to x, and its drain on gm keeps gm from undershooting a falling edge} 460 -350 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -100 0 0 {name=MS L=5 W=80 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -130 0 1 {name=l9 lab=X}
 C {devices/lab_pin.sym} 680 -100 0 0 {name=l10 lab=GS}
@@ -51,11 +51,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 700 200 0 0 {name=CB model=cap_mim_m3_1 W=50 L
 C {devices/lab_pin.sym} 700 170 0 1 {name=l18 lab=D4}
 C {devices/lab_pin.sym} 700 230 0 1 {name=l19 lab=VSS}
 T {5 pf: holds d4 against cgs of m1, buys back the margin of the smaller cc} 740 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1000 200 0 0 {name=RS W=1.41 L=55 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1000 200 0 0 {name=RS W=1.41 L=28 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1000 170 0 1 {name=l24 lab=G}
 C {devices/lab_pin.sym} 1000 230 0 1 {name=l25 lab=GM}
 C {devices/lab_pin.sym} 980 200 0 0 {name=l26 lab=VSS}
-T {level shift: the m1b current lifts g above the ms gate} 1040 150 0 0 0.2 0.2 {}
+T {level shift: 6.7 ua of m1b through about 6.5 kohm lifts g some 40 mv above the ms gate} 1040 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 200 0 0 {name=CS model=cap_mim_m3_1 W=27 L=27 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 170 0 1 {name=l27 lab=G}
 C {devices/lab_pin.sym} 1300 230 0 1 {name=l28 lab=GM}

@@ -3,8 +3,8 @@
 set devices {
     MS   nfet_01v8      10   5     8   8  X           GM          VSS         VSS
     MZ   nfet_01v8      10   5     8   8  D           GM          VSS         VSS
-    M1   nfet_01v8_lvt  10   1     20  4  G           D4          X           VSS
-    M1B  nfet_01v8_lvt  10   1     4   1  GM          D4          X           VSS
+    M1   nfet_01v8_lvt  10   1     16  4  G           D4          X           VSS
+    M1B  nfet_01v8_lvt  10   1     8   2  GM          D4          X           VSS
     MN4  nfet_01v8_lvt  10   1     24  4  D4          D4          Y           VSS
     MC   nfet_01v8_lvt  10   0.5   20  1  Z           VC          D           VSS
     MHB  nfet_01v8      3.2  4     1   1  SHUNT_BIAS  IBIAS       VSS         VSS
@@ -60,7 +60,7 @@ set resistors {
     RC   res_high_po_1p41 1.41 2.8  1  GM  RC
     RCB  res_high_po_0p35 0.35 28   2  VBC VB1
     RH   res_high_po_0p35 0.35 48   4  VSS SHUNT_GATE
-    RS   res_high_po_1p41 1.41 55   5  G   GM
+    RS   res_high_po_1p41 1.41 28   2  G   GM
 }
 # MIM capacitors: name w l nx ny top bottom
 set capacitors {

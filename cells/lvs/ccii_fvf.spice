@@ -3,16 +3,16 @@
 *.PININFO X:B Y:B G:B GS:B GM:B XS:B D4:B VSS:B VDD:B IBIAS:B
 XMN4 D4 D4 Y VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=240 nf=24 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XM1 G D4 X VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=200 nf=20 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
+XM1 G D4 X VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=160 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XM1B GM D4 X VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=40 nf=4 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
+XM1B GM D4 X VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=80 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XMS X GS VSS VSS sky130_fd_pr__nfet_01v8 L=5 W=80 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XRC RC GM VSS sky130_fd_pr__res_high_po W=1.41 L=2.8 mult=1 m=1
 XCC RC VSS sky130_fd_pr__cap_mim_m3_1 W=56 L=56 MF=1 m=1
 XCB D4 VSS sky130_fd_pr__cap_mim_m3_1 W=50 L=50 MF=1 m=1
-XRS GM G VSS sky130_fd_pr__res_high_po W=1.41 L=55 mult=1 m=1
+XRS GM G VSS sky130_fd_pr__res_high_po W=1.41 L=28 mult=1 m=1
 XCS G GM sky130_fd_pr__cap_mim_m3_1 W=27 L=27 MF=1 m=1
 XMHB SHUNT_BIAS IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=3.2 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
