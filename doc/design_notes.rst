@@ -185,12 +185,11 @@ G floor at the top of the window
    current's mismatch in the copy.
 
    The shift kept here carries no current of its own. M1 is split into M1
-   (200/1, drain G) and M1B (40/1, drain GM), with one gate and source. The
-   current of M1B, a sixth of Ibf, flows from G through RS (res_high_po 1.41 by
-   55 um, about 13 kOhm when hot) into GM and back into X, so MS still
+   (160/1, drain G) and M1B (80/1, drain GM), with one gate and source. The
+   current of M1B, a third of Ibf, flows from G through RS (res_high_po 1.41 by
+   28 um, about 6.5 kOhm when hot) into GM and back into X, so MS still
    carries exactly Ibf + Ix and Iz is untouched. MS and MZ have their gates on
-   GM, and the compensation RC and CC and the slew-boost output MBO moved from
-   G to GM, so G holds only the M1 and MCF drains. RS then forms its pole with
+   GM, and the compensation RC and CC moved from G to GM, so G holds only the M1 and MCF drains. RS then forms its pole with
    those few hundred fF, and CS (cap_mim_m3_1 27 by 27 um, 1.5 pF) across RS
    bypasses it. M1B has the G - X of the design without the shift, which the
    headroom bench holds above its Vdsat (``m1b_mv``, at least 23.0 mV).
@@ -205,11 +204,11 @@ G floor at the top of the window
    ==========================================  ==========  ======  ======
    Attempt                                     G floor     MCF     MPF
    ==========================================  ==========  ======  ======
-   RS alone, RCB 44 squares                    11.7        -43.5   35.5
-   RCB 54 squares                              11.6        -87.4   65.8
-   RCB 36 squares                              11.7        -8.1    10.5
-   MCF, MCZ, MCD 240/3, RCB 36 squares         11.7        -16.3   57.4
-   the same with RCB 29 squares                11.7        14.3    36.5
+   RS alone, RCB 44 um                         11.7        -43.5   35.5
+   RCB 54 um                                   11.6        -87.4   65.8
+   RCB 36 um                                   11.7        -8.1    10.5
+   MCF, MCZ, MCD 240/3, RCB 36 um              11.7        -16.3   57.4
+   the same with RCB 29 um                     11.7        14.3    36.5
    ==========================================  ==========  ======  ======
 
    Each figure is the least margin in mV over the corners, crossings and
@@ -219,8 +218,13 @@ G floor at the top of the window
    nothing left over. MCF was in strong inversion (Vdsat 187 mV at 22 uA, fs,
    1.62 V, 85 C), so doubling the width of the 20 uA cascodes (and of MCR, MCS
    and MCU to keep their density) added about 46 mV to the sum of the MPF and
-   MCF margins (its Vdsat fell to 141 mV there), and RCB at 29 squares
-   shares it out.
+   MCF margins (its Vdsat fell to 141 mV there), and RCB at 29 um
+   shares it out. RCB is drawn at 28 um (the layout entry on resistor strips
+   below).
+
+   These attempts and the table below were run with M1B at a sixth of the
+   follower and RS at 55 um, which gives the same shift as the final third
+   through 28 um (the entry on the falling edge below).
 
    ==========================================  ==============  ==============
    Figure                                      without shift   level shift
@@ -247,8 +251,8 @@ G floor at the top of the window
    tt,ss,ff --schematic`` and the same on ``records/crossings.toml`` for the
    crossings, on the schematic in both columns. The FVF loop gain at
    Y = 0.42 V is held by the row ``headroom_fvf_loop_window``. Rz falls
-   because the higher cascode bias leaves MPZ less Vsd (with RCB at 44
-   squares it read 142 MOhm at tt). It stays far above the 30 MOhm that the
+   because the higher cascode bias leaves MPZ less Vsd (with RCB at 44 um it
+   read 142 MOhm at tt). It stays far above the 30 MOhm that the
    Z window term of the error budget needs.
 
    The random error is the sum in quadrature of
@@ -267,10 +271,26 @@ G floor at the top of the window
    margin at ff was 67.2 degrees and the bandwidth at ss, 1.62 V, 85 C
    5.57 MHz, and at 50 by 50 um 67.5 degrees and 5.57 MHz. At 27 by 27 um both
    match the design without the shift within 1.5 degrees, so that size was
-   kept. The slew boost now charges GM, behind CS and RS from G, and the
-   peak V(X) on the function bench reads at most 0.79 V over the corners,
-   supply, temperature and window ends, and 0.80 V at fs with the same points
-   (``x_excursion_window``, schematic).
+   kept. The X shunt sinks from X and touches neither G nor GM.
+
+Falling edge undershoot through the level shift
+   With the level shift of the entry above beside the X shunt, Iz dipped
+   below the settled 10 uA after every falling edge of the edge bench, by
+   10.5 % at tt on the core's schematic and by 13.0 to 27.7 % at tt, ss and ff
+   on the extracted core, for about 100 ns (``signoff sim
+   signoff/sawlume.toml edges --corner tt,ss,ff``). On a falling edge X drops
+   and M1 pulls G, which carries only a few hundred fF of its own, far below
+   GM. CS and RS then drag GM, the gate of MS and MZ, past its new level.
+   Three variants were run on the core's schematic at tt (edge bench, dip in
+   % of 10 uA): CS at 40 by 40 um gave 15.8, 0.5 pF from G to VSS gave 32.8,
+   and M1B at a third of the follower (80/1, M1 160/1) with RS halved gave
+   -0.05, so that Iz never fell below its settled level. The same shift
+   remains, and M1B's drain on GM now moves GM directly with a third of the
+   follower's current. The last was kept with RS at 28 um, and CS stays at
+   27 by 27 um because 40 by 40 um changed nothing there. On the extracted
+   core the dip reads -0.030 to -0.048 % at tt, ss and ff, the bandwidth
+   7.55, 7.72 and 7.65 MHz and pm_fvf 69.4, 67.8 and 65.7 degrees (``signoff
+   sim signoff/sawlume.toml edges bw pm_fvf --corner tt,ss,ff``).
 
 Slew boost slowed by the drawn wiring
    On the first extraction of the drawn core every peak of V(X) in the function
@@ -742,6 +762,33 @@ MIM plates counted as wiring
    extracted bandwidth at 10 uA (6.80 MHz at tt in ``signoff run
    signoff/sawlume.toml``) is this artefact, not the circuit. The layout is
    not trimmed for it.
+
+Short gates shorted X to VSS
+   The X shunt's sink MHS and its diode MHM are 0.15 um long. Drawn as one
+   two-finger device, MHS shorted X to VSS (``signoff extract
+   signoff/core.toml sawlume_core``), because at that length the generator
+   put the first finger's gate pad at the bottom and the second's on top, at
+   a finger pitch of 0.48 um, while the script places its stubs at l + 0.29
+   with every pad on top. One-finger units keep the pad on top at the script's pitch, so
+   MHS is drawn as two units. Their gate straps then came out 0.09 um wide
+   (three m1.1 errors in KLayout and Magic), and a gate strap now takes at
+   least the width of the pad.
+
+Resistor strips read in whole microns
+   RCB at 29 um, drawn as four strips of 7.25 um or two of 14.5 um, was
+   extracted as 28 um (Magic read each strip as 7 or 14 um), and LVS refused
+   it. RCB went to 28 um in the schematic, drawn as two strips of 14 um, and
+   RS is 28 um in two strips of 14 um for the same reason. RCB at 28 um moves
+   about 4 mV of margin from MPF to MCF against 29 um.
+
+Core area after the shunt and the window
+   The X shunt, the VC ceiling (MK is 320 um wide), the wider Ibf cascodes and
+   the larger CB, CK and CS took the drawn core from 35,183 to 55,285 um2
+   (``signoff run signoff/core.toml --only drc,lvs,pex``). The cascode array
+   is folded over two rows so that the widest row no longer sets the width,
+   and the capacitors still sit in one line over the PMOS rows, where CK and
+   CS stand out to the right. The floorplan by signal flow comes with the
+   redraw of the whole macro.
 
 Behavioural model
 -----------------

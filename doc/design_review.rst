@@ -10,8 +10,13 @@ and each was shown by ngspice runs at the corners and crossings. FC-1 to FC-11
 came from a review of the first cut by simulation, and LR-1 to LR-4 from a
 review of the plan for the drawn core. RV findings came from a review of the
 resized design and the drawn core, made with the specification and the
-changed plan only. The last column names the bench or run that shows the fix
-holds. Benches named here run in ``signoff run signoff/sawlume.toml`` at the
+changed plan only. DL, ST, PD, PR, UL and RG findings came from reviews of
+the drawn core, of the power-down plan, of the changed plan for power-down
+and edges, of the landed macro as a user sees it, and of the plan for the
+low-current range; each was shown by a run on the landed design. Findings
+that later work fixes are listed as open, with the entry in
+``signoff/pending`` that holds their part. The last column names the bench
+or run that shows the fix holds. Benches named here run in ``signoff run signoff/sawlume.toml`` at the
 tt, ss and ff corners unless the row says otherwise.
 
 .. list-table::
@@ -259,11 +264,11 @@ tt, ss and ff corners unless the row says otherwise.
        100 and 70 ns edges on the resized schematic, 644 to 886 uA with
        100 ns edges on the extracted core).
      - minor
-     - Not fixed. Every settled row holds at the fastest stated edge (100 ns),
-       and the overshoot lasts some tens of ns. A boost proportional to
-       X - Y past a dead band would follow the edge, and the datasheet states
-       the overshoot.
-     - ``func`` (settled error, ``x_excursion`` at both edges)
+     - The slew boost was replaced by the regulating X shunt of ST-1 and
+       PR-2, which sinks from X in proportion to X - Y past a dead band, so
+       Iz lags the edge instead of overshooting it.
+     - ``edges`` (project rows ``edge_rise`` to ``edge_x_excursion``),
+       ``func`` (``x_excursion`` with 10 ns edges)
    * - LR-1
      - The committed leaf netlists hold the wire-load capacitors, which the
        LVS check refuses as ideal elements.
@@ -340,3 +345,191 @@ tt, ss and ff corners unless the row says otherwise.
        untrimmed error at 500 uA stays far inside 1 %. The datasheet gives
        the gain error at both temperatures and its drift.
      - ``make mismatch-range`` (doc/mismatch_range.rst, 27 and 85 C)
+   * - ST-1
+     - During the datasheet's 100 ns 10 to 500 uA edge the slew boost fired,
+       overshot and fired again: Iz peaked 29 to 77 % above Ix for 63 to
+       107 ns and Z fell to 0.59 V, below its window.
+     - serious
+     - The boost became a regulating X shunt: an lvt PMOS pair on a 48 uA
+       tail, whose Y side less 1.6 times its X side drives a 1 to 20 NMOS
+       mirror that sinks from X, up to about 0.7 mA. The sunk current is not
+       copied, so Iz lags the edge. On the extracted core the worst rising
+       overshoot is 2.6 %, Z stays within 0.712 to 0.996 V and Iz settles to
+       1 % in 0.20 us at tt, ss and ff.
+     - ``edges`` (project rows ``edge_rise``, ``edge_fall``, ``edge_z_low``,
+       ``edge_z_high``, ``edge_settle``, ``edge_x_excursion``), ``make
+       crossings``
+   * - ST-2
+     - With IBIAS 20 us late and the photodiode lit, X reached 7.8 to
+       16.6 V in ngspice, and on silicon it would reach the photodiode's
+       forward voltage above VDD.
+     - serious
+     - Open. The X clamp of the power-down cell holds X while the bias is
+       absent. The X shunt is held off without IBIAS (its gate is pulled to
+       VSS by RH), so it does not mask the case.
+     - ``signoff/pending`` (``power_down``)
+   * - ST-3
+     - At sf, 1.98 V, 85 C with IBIAS at 18 uA the G floor was 3.5 mV at
+       Y = 0.45 V, the top of the stated Y window, and crossed zero at
+       0.454 V.
+     - serious
+     - A level shift between G and the MS and MZ gates (GM): M1B, a third
+       of the follower, passes its share of Ibf from G through RS (about
+       6.5 kOhm, bypassed by CS) into GM and back into X, so G sits about
+       40 mV above GM while MS still carries exactly Ibf + Ix. The Ibf
+       cascodes were widened for the higher G. The window is now Y of 0.42
+       to 0.48 V with IBIAS of 18 to 22 uA.
+     - ``headroom_window`` and ``headroom_fvf_loop_window`` at Y of 0.42
+       and 0.48 V, ``x_excursion_window``, ``shunt_trip``, ``make
+       crossings``
+   * - ST-4
+     - The bandwidth at ss, 1.62 V, 85 C was 5.37 MHz on the extracted core,
+       7 % over the row.
+     - minor
+     - CC went from 60 to 56 um square, RC from 2.2 to 2.8 um, CB from 30 to
+       50 um square, and M1B drives GM directly. The same crossing reads
+       the figure of ``doc/crossings.rst`` on the extracted core.
+     - ``bw`` (bandwidth), ``make crossings``
+   * - DL-1
+     - Tap rings of the drawn core are joined through li only, and no guard
+       ring surrounds the matched arrays.
+     - serious
+     - Open, for the redraw of the whole macro.
+     - ``signoff/pending`` (``macro_layout``)
+   * - DL-2
+     - Matched units lie under unequal metal and MIM cover, and MN1/MN2 are
+       placed AB.
+     - serious
+     - Open, for the redraw of the whole macro.
+     - ``signoff/pending`` (``macro_layout``)
+   * - DL-3
+     - No pin of the core lies on its boundary, and IBIAS sits inside the
+       LEF obstruction.
+     - serious
+     - Open, for the drawn macro with boundary pins and its LEF.
+     - ``signoff/pending`` (``macro_layout``)
+   * - DL-4
+     - The loop margins are blind to 0.1 to 0.3 pF of extracted wiring.
+     - minor
+     - Open. GS, GM and the MC gate become pins of the drawn macro so that
+       the loop benches run on the extraction.
+     - ``signoff/pending`` (``macro_layout``)
+   * - DL-5
+     - The stated core size differed from the GDS.
+     - minor
+     - The documents quote the area and size that signoff reads from the
+       GDS in the run they name.
+     - ``signoff run signoff/core.toml`` (``sawlume_core.area_um2``)
+   * - DL-6
+     - The core took 35,183 um2, half of it strap channels of a
+       table-driven router. The X shunt, the VC ceiling, the wider cascodes
+       and the larger capacitors have since grown it further.
+     - serious
+     - Open, for the redraw of the whole macro by signal flow.
+     - ``signoff/pending`` (``macro_layout``)
+   * - DL-7
+     - The bandwidth fell from 11.6 to 6.8 MHz, 91 % of it from the MS/MZ
+       gate capacitance on G, and Magic counts MIM plate overlap as wiring.
+     - minor
+     - Bandwidth was won back at the same expected random error (ST-4,
+       PR-7). The MIM artefact (about 79 fF per 30 x 30 um) is noted in the
+       design notes beside the extracted figure.
+     - ``bw``, ``make sensitivity`` (doc/sensitivity.rst)
+   * - DL-8
+     - The IBIAS strap couples 18.6 fF into G and 24.8 fF into D4.
+     - minor
+     - Open, for the redraw of the whole macro.
+     - ``signoff/pending`` (``macro_layout``)
+   * - PD-1, PD-2, PD-3, PD-4, PD-5
+     - Power-down: an X clamp released on EN alone lets X run away, the
+       buffer's N2 floats against the OUT clamp, a dark wake-up cannot
+       settle to 1 % of Ix, an IBIAS clamp to VSS keeps the 20 uA flowing,
+       and the ports and EN threshold.
+     - serious
+     - Open, with the power-down cell.
+     - ``signoff/pending`` (``enable``, ``power_down``, ``x_clamp_fault``)
+   * - PR-1
+     - A level shift between G and GS sits in the current-gain path, and a
+       resistor carrying a current from its own sources adds that current's
+       mismatch to the copy. pm_fvf wired MZ's gate to G.
+     - serious
+     - The shift current is M1B's share of Ibf, which returns to X, so no
+       source of its own is needed and the copy is untouched. CS bypasses RS.
+       MZ's gate is on GM, as is MS's through GS, and pm_fvf wires it there.
+       The trade is recorded in the design notes.
+     - ``pm_fvf``, ``headroom_window``, ``bw``, ``make sensitivity``
+   * - PR-2
+     - A boost into G proportional to X - Y closes a loop through X and G
+       with 17 to 28 degrees of margin, which pm_fvf never sees.
+     - serious
+     - The shunt sinks from X, a loop with X as its one integrator. Its
+       margin is 53.3 degrees at worst, with the shunt at 10 and 500 uA.
+     - ``pm_shunt``, ``edges``
+   * - PR-3, PR-4, PR-5, PR-6, PR-8
+     - Power-down: the G and X clamps race on EN falling, nothing charges G
+       before the X clamp lets go, the power-down current row counts the
+       photocurrent, the IBIAS switch sits at mid-rail, and VC, D and D4 are
+       not held.
+     - serious
+     - Open, with the power-down cell.
+     - ``signoff/pending`` (``enable``, ``power_down``)
+   * - PR-7
+     - A 100-sample sigma moves by about 7 % whenever the device list
+       changes, so a bandwidth trade judged on it is inside the noise.
+     - minor
+     - The random error is judged on the sum of per-device threshold
+       sensitivities scaled by the kit's mismatch (1.18 % expected at 10 uA
+       on the landed sizes).
+     - ``make sensitivity`` (doc/sensitivity.rst)
+   * - UL-1
+     - The ADC reads 5.1 mV at 10 uA, and the buffer offset is 17 % sigma of
+       it.
+     - serious
+     - Open, with the low-current range.
+     - ``signoff/pending`` (``zrange``, ``low_range``)
+   * - UL-2
+     - A 10 mV ripple on VDD at 1 MHz moves OUT by 1.2 to 1.3 mV.
+     - serious
+     - Open, with the buffer's rearrangement.
+     - ``signoff/pending`` (``buffer_supply``)
+   * - UL-3
+     - Z shorted to VSS and released lifted VC to 2.50 V at 1.98 V; OUT
+       shorted to VSS draws 8 to 9 mA.
+     - minor
+     - A ceiling in boost_amp: MK (lvt PMOS 320/0.5) from VC to VSS, its gate
+       on a diode MR from VDD held by CK, sinks the charge kicked onto VC.
+       VC stays at least 56.8 mV under VDD on the extracted core. The OUT
+       current limit is open, with the buffer.
+     - ``z_short`` (project row ``vc_ceiling``), ``signoff/pending``
+       (``buffer_supply``)
+   * - UL-4
+     - Noise, supply coupling through the photodiode and errors below the Z
+       window are not stated.
+     - minor
+     - Open, with the datasheet of the low-current range.
+     - ``signoff/pending`` (``low_range``)
+   * - RG-1, RG-2, RG-3, RG-6, RG-7, RG-8
+     - Low-current range: the range ratio's temperature drift, the reading
+       error budget, the over-range recovery of VC, the low range's Z
+       window, its tracking limit, and the switch, supply rejection and
+       sampling kick.
+     - serious
+     - Open, with zrange.
+     - ``signoff/pending`` (``zrange``, ``low_range``, ``zrange_fault``)
+   * - RG-4
+     - An NMOS able to sink 500 uA leaks 45 to 208 pA at ff, 85 C, so a
+       shunt leakage limit of a picoampere cannot be met.
+     - minor
+     - The limit is 1 nA at 85 C. The sink is 20/0.15, whose gate sits
+       under 0.1 V with X at Y; it sinks at most 0.22 nA at the supply,
+       temperature and window ends.
+     - ``shunt_trip`` (project rows ``shunt_leak`` and
+       ``shunt_leak_mismatch``), planted fault ``shunt_dead_band_lost``
+   * - RG-5
+     - G integrates Ibf - I(M1), so at any operating point X returns to Y
+       with the shunt off, and its margin cannot be read there.
+     - minor
+     - The loop bench holds GM and GS through 1 MH from GM's 10 uA level and
+       raises the photocurrent until the shunt carries 10 and 500 uA, which
+       it prints and checks within 2 %.
+     - ``pm_shunt``

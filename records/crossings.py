@@ -8,7 +8,7 @@ import tomllib
 from pathlib import Path
 
 CONFIG = Path("records/crossings.toml")
-BENCHES = ["xfer", "rz", "bw", "pm_fvf", "pm_boost", "pm_buf", "idd", "func", "startup", "headroom", "shunt_trip", "pm_shunt", "edges"]
+BENCHES = ["xfer", "rz", "bw", "pm_fvf", "pm_boost", "pm_buf", "pm_shunt", "idd", "func", "edges", "startup", "headroom", "shunt_trip", "z_short"]
 OUT = Path("build/crossings")
 
 

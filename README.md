@@ -36,16 +36,16 @@ Iz = Ix. The photodiode shunt passes about 0.13 uA into X and is part of Ix, bec
 measured entering X.
 
 M1's drain G must stay above X by its Vdsat and 50 mV, while G at low current is only the
-Vgs of MS. M1B, a sixth of the follower, passes its share of Ibf from G through RS into GM,
-the gate net of MS and MZ, and on into X, so G sits about 30 to 50 mV above GM. That current
-returns to X, so MS still carries exactly Ibf + Ix and the shift adds nothing to the copy.
+Vgs of MS. M1B, a third of the follower, passes its share of Ibf from G through RS (about
+6.5 kOhm, bypassed by the 1.5 pF CS) into GM, the gate net of MS and MZ, and on into X, so G
+sits about 40 mV above GM. That current returns to X, so MS still carries exactly Ibf + Ix and
+the shift adds nothing to the copy. It widens the Y window to 0.42 to 0.48 V.
 
-Only Ibf charges the compensation network at G, which on its own would let a laser turn-on
+Only Ibf charges the compensation network at GM, which on its own would let a laser turn-on
 step throw X far above its bias. A regulating X shunt in `ccii_fvf` holds X instead. An lvt
 PMOS pair on a 48 uA tail compares X with Y, and the Y side's current, less 1.6 times the X
 side's, drives a 1 to 20 NMOS mirror whose output sinks from X. The shunt sinks 1 uA once X is
-76 to 87 mV above Y and up to about 0.7 mA further on; with X at Y its gate sits under 0.1 V and
-it sinks at most 0.17 nA (leaf schematics, `shunt_trip` at tt). The photocurrent that it sinks
+74 to 90 mV above Y and up to about 0.7 mA further on. With X at Y its gate sits under 0.1 V. The photocurrent that it sinks
 is not copied, so Iz lags a fast edge rather than overshooting it while Ibf brings MS up. A
 50 kOhm resistor holds the sink's gate low while IBIAS is absent. The shunt's output is the port
 XS, joined to X in `sawlume_core`, so that its loop can be broken on a bench.
