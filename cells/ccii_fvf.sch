@@ -91,18 +91,18 @@ C {devices/lab_pin.sym} 1280 -350 0 0 {name=lMHYg lab=Y}
 C {devices/lab_pin.sym} 1320 -320 0 1 {name=lMHYd lab=SHUNT_GATE}
 C {devices/lab_pin.sym} 1320 -350 0 1 {name=lMHYb lab=SHUNT_TAIL}
 T {y side, equal to mhx so that the trip spread is the pair offset} 1360 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -350 0 0 {name=MHQ L=0.5 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -350 0 0 {name=MHQ L=0.5 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -380 0 1 {name=lMHQd lab=SHUNT_PULL}
 C {devices/lab_pin.sym} 1580 -350 0 0 {name=lMHQg lab=SHUNT_PULL}
 C {devices/lab_pin.sym} 1620 -320 0 1 {name=lMHQs lab=VSS}
 C {devices/lab_pin.sym} 1620 -350 0 1 {name=lMHQb lab=VSS}
-T {diode for the x-side current} 1660 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 -350 0 0 {name=MHP L=0.5 W=13 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {diode for the x-side current; lvt keeps mhx out of triode at y 0.42 v, fs, 85 c} 1660 -400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -350 0 0 {name=MHP L=0.5 W=13 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -380 0 1 {name=lMHPd lab=SHUNT_GATE}
 C {devices/lab_pin.sym} 1880 -350 0 0 {name=lMHPg lab=SHUNT_PULL}
 C {devices/lab_pin.sym} 1920 -320 0 1 {name=lMHPs lab=VSS}
 C {devices/lab_pin.sym} 1920 -350 0 1 {name=lMHPb lab=VSS}
-T {1.6 times mhq: holds the sink gate under 0.1 v with x at y; the ratio sets the 80 mv trip} 1960 -400 0 0 0.2 0.2 {}
+T {1.6 times mhq: holds the sink gate near 0.1 v with x at y; the ratio sets the 80 to 110 mv trip} 1960 -400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=MHM L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -130 0 1 {name=lMHMd lab=SHUNT_GATE}
 C {devices/lab_pin.sym} 980 -100 0 0 {name=lMHMg lab=SHUNT_GATE}

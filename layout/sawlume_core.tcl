@@ -8,8 +8,8 @@ set devices {
     MN4  nfet_01v8_lvt  10   1     24  4  D4          D4          Y           VSS
     MC   nfet_01v8_lvt  10   0.5   20  1  Z           VC          D           VSS
     MHB  nfet_01v8      3.2  4     1   1  SHUNT_BIAS  IBIAS       VSS         VSS
-    MHQ  nfet_01v8      8    0.5   1   1  SHUNT_PULL  SHUNT_PULL  VSS         VSS
-    MHP  nfet_01v8      13   0.5   1   1  SHUNT_GATE  SHUNT_PULL  VSS         VSS
+    MHQ  nfet_01v8_lvt  8    0.5   1   1  SHUNT_PULL  SHUNT_PULL  VSS         VSS
+    MHP  nfet_01v8_lvt  13   0.5   1   1  SHUNT_GATE  SHUNT_PULL  VSS         VSS
     MHM  nfet_01v8      1    0.15  1   1  SHUNT_GATE  SHUNT_GATE  VSS         VSS
     MHS  nfet_01v8      10   0.15  2   2  X           SHUNT_GATE  VSS         VSS
     MHD  pfet_01v8_lvt  2    4     1   1  SHUNT_BIAS  SHUNT_BIAS  VDD         VDD
