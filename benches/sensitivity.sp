@@ -23,13 +23,12 @@ option reltol=1e-7 abstol=1e-15 vntol=1e-10
 
 * every mosfet of the macro, as its path below xdut
 set devices = ( xcore.xfvf.xmn4.msky130_fd_pr__nfet_01v8_lvt xcore.xfvf.xm1.msky130_fd_pr__nfet_01v8_lvt )
-set devices = ( $devices xcore.xfvf.xms.msky130_fd_pr__nfet_01v8 xcore.xfvf.xmbd.msky130_fd_pr__pfet_01v8_lvt )
-set devices = ( $devices xcore.xfvf.xmbt.msky130_fd_pr__pfet_01v8_lvt xcore.xfvf.xmbu.msky130_fd_pr__pfet_01v8_lvt )
-set devices = ( $devices xcore.xfvf.xmbo.msky130_fd_pr__pfet_01v8 xcore.xfvf.xmbx.msky130_fd_pr__pfet_01v8_lvt )
-set devices = ( $devices xcore.xfvf.xmby.msky130_fd_pr__pfet_01v8_lvt xcore.xfvf.xmbm.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices xcore.xfvf.xmbl.msky130_fd_pr__nfet_01v8 xcore.xfvf.xmbk.msky130_fd_pr__nfet_01v8_lvt )
-set devices = ( $devices xcore.xfvf.xmbs.msky130_fd_pr__nfet_01v8 xcore.xfvf.xmbe.msky130_fd_pr__nfet_01v8 )
-set devices = ( $devices xcore.xfvf.xmbh.msky130_fd_pr__pfet_01v8 )
+set devices = ( $devices xcore.xfvf.xm1b.msky130_fd_pr__nfet_01v8_lvt xcore.xfvf.xms.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices xcore.xfvf.xmhb.msky130_fd_pr__nfet_01v8 xcore.xfvf.xmhd.msky130_fd_pr__pfet_01v8_lvt )
+set devices = ( $devices xcore.xfvf.xmht.msky130_fd_pr__pfet_01v8_lvt xcore.xfvf.xmhx.msky130_fd_pr__pfet_01v8_lvt )
+set devices = ( $devices xcore.xfvf.xmhy.msky130_fd_pr__pfet_01v8_lvt xcore.xfvf.xmhq.msky130_fd_pr__nfet_01v8_lvt )
+set devices = ( $devices xcore.xfvf.xmhp.msky130_fd_pr__nfet_01v8_lvt xcore.xfvf.xmhm.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices xcore.xfvf.xmhs.msky130_fd_pr__nfet_01v8 )
 set devices = ( $devices xcore.xzout.xmz.msky130_fd_pr__nfet_01v8 xcore.xzout.xmc.msky130_fd_pr__nfet_01v8_lvt )
 set devices = ( $devices xcore.xboost.xmb0.msky130_fd_pr__nfet_01v8 xcore.xboost.xmb1.msky130_fd_pr__nfet_01v8 )
 set devices = ( $devices xcore.xboost.xmpb.msky130_fd_pr__pfet_01v8_lvt xcore.xboost.xmpt.msky130_fd_pr__pfet_01v8_lvt )

@@ -327,8 +327,9 @@ Slew boost overshooting the edge
 
    The shunt is an lvt PMOS pair (MHX on X, MHY on Y, 10/0.5 each) on a
    48 uA tail. MHY's drain is the sink gate SHUNT_GATE. MHX's current is
-   mirrored by MHQ onto MHP, 1.6 times wider, which pulls SHUNT_GATE down, so
-   the gate sits under 0.1 V with X at Y and rises only once MHY's current
+   mirrored by MHQ onto MHP (both nfet_01v8_lvt), 1.6 times wider, which pulls
+   SHUNT_GATE down, so the gate sits near 0.1 V with X at Y and rises only once
+   MHY's current
    exceeds 1.6 times MHX's. The gate drives the sink MHS (20/0.15) through its
    diode MHM (1/0.15, ratio 20), and RH (50 kOhm) to VSS sets the gate's
    impedance at small currents and holds it low without IBIAS. The study
@@ -346,25 +347,36 @@ Shunt dead band from a fixed bleed
    the gate low. With MHQ and MHP at 4/1 and 6/1 the gate still sat at 0.19 V and
    the sink leaked 2.3 nA at ff, 85 C; at L = 0.5 and 8/13 um it sits at
    0.10 V (study deck). Drawn equal to MHQ, MHP lets the sink pass up to
-   58.2 nA with X at Y and the trip fall to 23.1 mV (``signoff sim
-   signoff/sawlume.toml shunt_trip --corner tt`` on a copy with
-   ``tests/faults/shunt_dead_band_lost.patch``, against 0.165 nA and 76.2 mV
-   on the same copy without it).
+   15.2 nA with X at Y and the trip fall to 32.5 mV (``signoff sim
+   signoff/sawlume.toml shunt_trip --corner tt,ss,ff --samples 0`` on a copy
+   with ``tests/faults/shunt_dead_band_lost.patch``), against at most
+   0.137 nA and at least 79.9 mV without it.
 
 Sink leakage
    An nfet_01v8 able to sink the full scale leaks mostly through its drain
    junction and channel at ff, 85 C with Vgs = 0 and Vds = 0.45 V: 0.35 nA at
    100/0.5, 0.55 nA at 200/1 and 22 pA at 30/0.15 (a study deck on the
-   schematic, run outside the project). The sink is therefore 20/0.15. With X
-   at Y it sinks at most 0.165, 0.143 and 0.206 nA at tt, ss and ff over the
-   supply, temperature and window ends, and 0.017 nA at most over 30 mismatch
-   samples at tt, while the trip lies 74.5 to 89.0 mV above Y (``signoff sim
-   signoff/sawlume.toml shunt_trip --corner tt``, and ss, ff). With Y at 0.42
-   and 0.48 V the trip is at least 74.4 mV and the leak at most 0.220 nA
-   (the same bench with ``--corner tt,ss,ff --samples 0 --at y_bias=0.42,0.48``
-   and the supply, temperature and IBIAS ends). With IBIAS at zero the sink's
+   schematic, run outside the project). The sink is therefore 20/0.15. With
+   IBIAS at zero the sink's
    gate sits at 0.2 mV and the sink passes 19 pA with X 0.3 V above Y at ff,
    85 C (a study deck on the schematic, run outside the project).
+
+Shunt leak at Y of 0.42 V when hot
+   At the fs crossing at 85 C with Y at 0.42 V the shunt sank 0.92 to
+   1.08 nA with X at Y (``make crossings``, row ``shunt_leak``), above its
+   1 nA. MHX's drain sits at the Vgs of the diode MHQ, 0.685 V there, and its
+   source at Y plus its own Vsg, 0.82 V, so MHX was in triode, its current
+   fell short of MHY's, and the sink gate rose to 0.20 V. A pull-down ratio of
+   2 held the leak to 0.09 nA but moved the trip to 116 to 121 mV. MHQ and MHP
+   at twice the width lowered the diode by 40 mV and the leak to 0.14 nA, but
+   the added gate load slowed the shunt, so that peak V(X) rose by 40 mV and
+   the shunt's loop margin at ss fell to 48.6 degrees. MHQ and MHP went to
+   nfet_01v8_lvt at the same sizes, which keeps MHX out of triode without
+   added load. With X at Y the shunt now sinks at most 0.137 nA at tt, ss and
+   ff over the supply, temperature and window ends, with the trip 79.9 to
+   99.5 mV above Y and the loop margin at least 55.4 degrees (``signoff sim
+   signoff/sawlume.toml shunt_trip pm_shunt --corner tt,ss,ff --samples 0``,
+   leaf schematics), and the crossings are in ``doc/crossings.rst``.
 
 Shunt loop margin at small currents
    With a 1 to 100 mirror from MHM to MHS and nothing else on the gate, the

@@ -520,9 +520,11 @@ tt, ss and ff corners unless the row says otherwise.
      - An NMOS able to sink 500 uA leaks 45 to 208 pA at ff, 85 C, so a
        shunt leakage limit of a picoampere cannot be met.
      - minor
-     - The limit is 1 nA at 85 C. The sink is 20/0.15, whose gate sits
-       under 0.1 V with X at Y; it sinks at most 0.22 nA at the supply,
-       temperature and window ends.
+     - The limit is 1 nA at 85 C. The sink is 20/0.15, whose gate sits near
+       0.1 V with X at Y; it sinks at most 0.14 nA at the supply,
+       temperature and window ends. The lvt pull-down mirror keeps the X side
+       out of triode at Y of 0.42 V when hot, where the first version leaked
+       1.08 nA.
      - ``shunt_trip`` (project rows ``shunt_leak`` and
        ``shunt_leak_mismatch``), planted fault ``shunt_dead_band_lost``
    * - RG-5

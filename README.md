@@ -45,7 +45,7 @@ Only Ibf charges the compensation network at GM, which on its own would let a la
 step throw X far above its bias. A regulating X shunt in `ccii_fvf` holds X instead. An lvt
 PMOS pair on a 48 uA tail compares X with Y, and the Y side's current, less 1.6 times the X
 side's, drives a 1 to 20 NMOS mirror whose output sinks from X. The shunt sinks 1 uA once X is
-74 to 90 mV above Y and up to about 0.7 mA further on. With X at Y its gate sits under 0.1 V. The photocurrent that it sinks
+80 to 100 mV above Y and up to about 0.7 mA further on. With X at Y its gate sits near 0.1 V. The photocurrent that it sinks
 is not copied, so Iz lags a fast edge rather than overshooting it while Ibf brings MS up. A
 50 kOhm resistor holds the sink's gate low while IBIAS is absent. The shunt's output is the port
 XS, joined to X in `sawlume_core`, so that its loop can be broken on a bench.
