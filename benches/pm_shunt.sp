@@ -42,12 +42,12 @@ alter vhold dc = gm_level
 alter rhold = 1
 alter rhold_s = 1
 alter rjoin = 1e15
-foreach target 10e-6 500e-6
+foreach target 10e-6 20e-6 50e-6 100e-6 200e-6 500e-6
   let source = 10e-6 + $target
   set level = "$&source"
   alter iph dc = $level
   op
-  repeat 5
+  repeat 12
     let source = $level + $target - i(vinj)
     set level = "$&source"
     alter iph dc = $level

@@ -73,12 +73,12 @@ C {devices/lab_pin.sym} 1280 -600 0 0 {name=lMHDg lab=SHUNT_BIAS}
 C {devices/lab_pin.sym} 1320 -570 0 1 {name=lMHDd lab=SHUNT_BIAS}
 C {devices/lab_pin.sym} 1320 -600 0 1 {name=lMHDb lab=VDD}
 T {diode of the tail mirror} 1360 -650 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -600 0 0 {name=MHT L=4 W=24 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -600 0 0 {name=MHT L=4 W=48 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -630 0 1 {name=lMHTs lab=VDD}
 C {devices/lab_pin.sym} 1580 -600 0 0 {name=lMHTg lab=SHUNT_BIAS}
 C {devices/lab_pin.sym} 1620 -570 0 1 {name=lMHTd lab=SHUNT_TAIL}
 C {devices/lab_pin.sym} 1620 -600 0 1 {name=lMHTb lab=VDD}
-T {48 ua tail: through the 1 to 20 mirror the sink reaches 0.69 ma at ss, -40 c} 1660 -650 0 0 0.2 0.2 {}
+T {96 ua tail: through the 1 to 10 mirror the sink reaches about 0.7 ma at ss, -40 c} 1660 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -350 0 0 {name=MHX L=0.5 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -380 0 1 {name=lMHXs lab=SHUNT_TAIL}
 C {devices/lab_pin.sym} 980 -350 0 0 {name=lMHXg lab=X}
@@ -91,24 +91,24 @@ C {devices/lab_pin.sym} 1280 -350 0 0 {name=lMHYg lab=Y}
 C {devices/lab_pin.sym} 1320 -320 0 1 {name=lMHYd lab=SHUNT_GATE}
 C {devices/lab_pin.sym} 1320 -350 0 1 {name=lMHYb lab=SHUNT_TAIL}
 T {y side, equal to mhx so that the trip spread is the pair offset} 1360 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -350 0 0 {name=MHQ L=0.5 W=8 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 -350 0 0 {name=MHQ L=0.5 W=16 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -380 0 1 {name=lMHQd lab=SHUNT_PULL}
 C {devices/lab_pin.sym} 1580 -350 0 0 {name=lMHQg lab=SHUNT_PULL}
 C {devices/lab_pin.sym} 1620 -320 0 1 {name=lMHQs lab=VSS}
 C {devices/lab_pin.sym} 1620 -350 0 1 {name=lMHQb lab=VSS}
 T {diode for the x-side current; lvt keeps mhx out of triode at y 0.42 v, fs, 85 c} 1660 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -350 0 0 {name=MHP L=0.5 W=13 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 -350 0 0 {name=MHP L=0.5 W=26 nf=2 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1920 -380 0 1 {name=lMHPd lab=SHUNT_GATE}
 C {devices/lab_pin.sym} 1880 -350 0 0 {name=lMHPg lab=SHUNT_PULL}
 C {devices/lab_pin.sym} 1920 -320 0 1 {name=lMHPs lab=VSS}
 C {devices/lab_pin.sym} 1920 -350 0 1 {name=lMHPb lab=VSS}
 T {1.6 times mhq: holds the sink gate near 0.1 v with x at y; the ratio sets the 80 to 110 mv trip} 1960 -400 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=MHM L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 -100 0 0 {name=MHM L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -130 0 1 {name=lMHMd lab=SHUNT_GATE}
 C {devices/lab_pin.sym} 980 -100 0 0 {name=lMHMg lab=SHUNT_GATE}
 C {devices/lab_pin.sym} 1020 -70 0 1 {name=lMHMs lab=VSS}
 C {devices/lab_pin.sym} 1020 -100 0 1 {name=lMHMb lab=VSS}
-T {diode of the sink mirror, a twentieth of mhs} 1060 -150 0 0 0.2 0.2 {}
+T {diode of the sink mirror, a tenth of mhs: its current holds the gate pole above the loop's crossover at mid currents} 1060 -150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -100 0 0 {name=MHS L=0.15 W=20 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1320 -130 0 1 {name=lMHSd lab=XS}
 C {devices/lab_pin.sym} 1280 -100 0 0 {name=lMHSg lab=SHUNT_GATE}

@@ -8,12 +8,12 @@ set devices {
     MN4  nfet_01v8_lvt  10   1     24  4  D4          D4          Y           VSS
     MC   nfet_01v8_lvt  10   0.5   20  1  Z           VC          D           VSS
     MHB  nfet_01v8      3.2  4     1   1  SHUNT_BIAS  IBIAS       VSS         VSS
-    MHQ  nfet_01v8_lvt  8    0.5   1   1  SHUNT_PULL  SHUNT_PULL  VSS         VSS
-    MHP  nfet_01v8_lvt  13   0.5   1   1  SHUNT_GATE  SHUNT_PULL  VSS         VSS
-    MHM  nfet_01v8      1    0.15  1   1  SHUNT_GATE  SHUNT_GATE  VSS         VSS
+    MHQ  nfet_01v8_lvt  8    0.5   2   1  SHUNT_PULL  SHUNT_PULL  VSS         VSS
+    MHP  nfet_01v8_lvt  13   0.5   2   1  SHUNT_GATE  SHUNT_PULL  VSS         VSS
+    MHM  nfet_01v8      2    0.15  1   1  SHUNT_GATE  SHUNT_GATE  VSS         VSS
     MHS  nfet_01v8      10   0.15  2   2  X           SHUNT_GATE  VSS         VSS
     MHD  pfet_01v8_lvt  2    4     1   1  SHUNT_BIAS  SHUNT_BIAS  VDD         VDD
-    MHT  pfet_01v8_lvt  12   4     2   1  SHUNT_TAIL  SHUNT_BIAS  VDD         VDD
+    MHT  pfet_01v8_lvt  12   4     4   1  SHUNT_TAIL  SHUNT_BIAS  VDD         VDD
     MHX  pfet_01v8_lvt  10   0.5   1   1  SHUNT_PULL  X           SHUNT_TAIL  SHUNT_TAIL
     MHY  pfet_01v8_lvt  10   0.5   1   1  SHUNT_GATE  Y           SHUNT_TAIL  SHUNT_TAIL
     MB0  nfet_01v8      4    2     2   1  IBST        IBST        VSS         VSS
