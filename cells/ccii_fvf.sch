@@ -78,7 +78,7 @@ C {devices/lab_pin.sym} 1620 -630 0 1 {name=lMHTs lab=VDD}
 C {devices/lab_pin.sym} 1580 -600 0 0 {name=lMHTg lab=SHUNT_BIAS}
 C {devices/lab_pin.sym} 1620 -570 0 1 {name=lMHTd lab=SHUNT_TAIL}
 C {devices/lab_pin.sym} 1620 -600 0 1 {name=lMHTb lab=VDD}
-T {96 ua tail: through the 1 to 10 mirror the sink reaches about 0.7 ma at ss, -40 c} 1660 -650 0 0 0.2 0.2 {}
+T {96 ua tail: through the 1 to 10 mirror the sink takes 0.45 ma with x 0.3 v above y at sf, 1.62 v, -40 c} 1660 -650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -350 0 0 {name=MHX L=0.5 W=10 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1020 -380 0 1 {name=lMHXs lab=SHUNT_TAIL}
 C {devices/lab_pin.sym} 980 -350 0 0 {name=lMHXg lab=X}

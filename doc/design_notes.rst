@@ -388,9 +388,29 @@ Shunt loop margin at small currents
    left 10 uA at 23 degrees, because it slowed the gate further. RH to VSS makes the gate's
    impedance 50 kOhm at small currents, the mirror went to 1 to 20 and the tail
    to 48 uA, so that the sink still reaches 0.69 mA at ss, -40 C. The
-   margin then reads 62.5 degrees at tt (``signoff sim signoff/sawlume.toml
-   pm_shunt --corner tt``), and the supply current 0.268 mA (``idd``, same
-   form of command).
+   margin then read 62.5 degrees at tt with the shunt at 10 and 500 uA
+   (``signoff sim signoff/sawlume.toml pm_shunt --corner tt``), and the
+   supply current 0.268 mA (``idd``, same form of command).
+
+Shunt loop margin at mid currents
+   The loop bench first took the shunt at 10 and 500 uA only. Between them
+   its margin fell to 34.5 degrees at ss, 45.5 at tt and 55.3 at ff, at about
+   100 uA, with a crossover near 220 MHz (the bench at six shunt currents,
+   ``signoff sim signoff/sawlume.toml pm_shunt --corner tt,ss,ff``, leaf
+   schematics), and an edge at ss with Y at 0.48 V rang on X with a period of
+   about 7 ns. At mid currents MHM carried a twentieth of the sink current,
+   so the gate's pole sat close to the crossover, and the pull-down diode's
+   pole added to it. A capacitor from X to the gate lowered the crossover
+   but loaded the gate, and read 34.9, 32.8, 26.9 and 24.0 degrees at ss for
+   5, 8, 12 and 16 um square. The mirror went to 1 to 10 (MHM 2/0.15) and the
+   tail to 96 uA (MHT 48/4), which keeps the full scale and doubles the
+   current behind each internal pole, and MHQ and MHP were doubled to keep
+   their density. RH at half its length gave 4 degrees more but moved the
+   trip to 105 to 130 mV, and was not kept. The bench now takes six shunt
+   currents, and the margin reads 55.2, 63.1 and 58.8 degrees at ss, ff and
+   tt, and at least 53.9 degrees at ss and tt over the ends of the Y and
+   IBIAS window (``--at i_bias=18u,22u --at y_bias=0.42,0.48``). The supply
+   current at Ix = 0 rose from 0.274 to 0.322 mA at ff on the extracted core.
 
 Shunt loop read with the FVF loop closed
    Holding G and GS together through the inductor left the FVF loop closed at

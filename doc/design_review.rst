@@ -13,7 +13,10 @@ resized design and the drawn core, made with the specification and the
 changed plan only. DL, ST, PD, PR, UL and RG findings came from reviews of
 the drawn core, of the power-down plan, of the changed plan for power-down
 and edges, of the landed macro as a user sees it, and of the plan for the
-low-current range; each was shown by a run on the landed design. Findings
+low-current range; each was shown by a run on the landed design. ER
+findings came from a review of the X shunt, the level shift and the VC
+ceiling, made with the specification, the plan and the changed design, and
+each was shown by a run on that design. Findings
 that later work fixes are listed as open, with the entry in
 ``signoff/pending`` that holds their part. The last column names the bench
 or run that shows the fix holds. Benches named here run in ``signoff run signoff/sawlume.toml`` at the
@@ -351,11 +354,11 @@ tt, ss and ff corners unless the row says otherwise.
        107 ns and Z fell to 0.59 V, below its window.
      - serious
      - The boost became a regulating X shunt: an lvt PMOS pair on a 48 uA
-       tail, whose Y side less 1.6 times its X side drives a 1 to 20 NMOS
-       mirror that sinks from X, up to about 0.7 mA. The sunk current is not
-       copied, so Iz lags the edge. On the extracted core the worst rising
-       overshoot is 2.6 %, Z stays within 0.712 to 0.996 V and Iz settles to
-       1 % in 0.20 us at tt, ss and ff.
+       tail (96 uA in the final sizes), whose Y side less 1.6 times its X
+       side drives a 1 to 10 NMOS mirror that sinks from X, up to about
+       0.7 mA. The sunk current is not copied, so Iz lags the edge. On the
+       extracted core the worst rising overshoot is 2.9 %, Z stays within
+       0.711 to 0.996 V and Iz settles to 1 % in 0.20 us at tt, ss and ff.
      - ``edges`` (project rows ``edge_rise``, ``edge_fall``, ``edge_z_low``,
        ``edge_z_high``, ``edge_settle``, ``edge_x_excursion``), ``make
        crossings``
@@ -463,7 +466,8 @@ tt, ss and ff corners unless the row says otherwise.
        with 17 to 28 degrees of margin, which pm_fvf never sees.
      - serious
      - The shunt sinks from X, a loop with X as its one integrator. Its
-       margin is 53.3 degrees at worst, with the shunt at 10 and 500 uA.
+       margin is 55.2 degrees at worst over six shunt currents from 10 to
+       500 uA (ER-1).
      - ``pm_shunt``, ``edges``
    * - PR-3, PR-4, PR-5, PR-6, PR-8
      - Power-down: the G and X clamps race on EN falling, nothing charges G
@@ -498,7 +502,7 @@ tt, ss and ff corners unless the row says otherwise.
      - minor
      - A ceiling in boost_amp: MK (lvt PMOS 320/0.5) from VC to VSS, its gate
        on a diode MR from VDD held by CK, sinks the charge kicked onto VC.
-       VC stays at least 56.8 mV under VDD on the extracted core. The OUT
+       VC stays at least 56.9 mV under VDD on the extracted core. The OUT
        current limit is open, with the buffer.
      - ``z_short`` (project row ``vc_ceiling``), ``signoff/pending``
        (``buffer_supply``)
@@ -532,6 +536,39 @@ tt, ss and ff corners unless the row says otherwise.
        with the shunt off, and its margin cannot be read there.
      - minor
      - The loop bench holds GM and GS through 1 MH from GM's 10 uA level and
-       raises the photocurrent until the shunt carries 10 and 500 uA, which
-       it prints and checks within 2 %.
+       raises the photocurrent until the shunt carries each of six currents
+       from 10 to 500 uA, which it prints and checks within 2 %.
      - ``pm_shunt``
+   * - ER-1
+     - The shunt's loop bench took only 10 and 500 uA. In between, at about
+       100 uA, the margin was 34.5 degrees at ss with a crossover near
+       220 MHz, and a 100 ns edge at ss with Y at 0.48 V rang on X with a
+       7 ns period.
+     - serious
+     - The sink mirror went from 1 to 20 to 1 to 10 and the tail from 48 to
+       96 uA, which doubles the current behind the gate and pull-down poles at
+       the same full scale. The bench takes six shunt currents; the margin is
+       55.2 degrees at worst, and at least 53.9 degrees at ss and tt over the
+       Y and IBIAS window ends.
+     - ``pm_shunt`` (six currents), ``make crossings``
+   * - ER-2
+     - At fs, 1.98 V, 85 C with Y at 0.42 V and IBIAS at 22 uA the shunt sank
+       1.08 nA with X at Y, and 0.30 to 6.93 nA over 30 samples there. MHX
+       sat in triode on the diode voltage of its pull-down mirror.
+     - minor
+     - MHQ and MHP are nfet_01v8_lvt. The same point reads 0.064 nA, and 0.044
+       to 0.100 nA over 30 samples (``signoff sim records/crossings.toml
+       shunt_trip --corner fs_1v98_85c --samples 30`` at that point). The
+       mismatch row now runs hot at both ends of the Y window.
+     - ``shunt_leak`` at the crossings (``make crossings``),
+       ``shunt_leak_mismatch`` at 85 C and Y of 0.42 and 0.48 V
+   * - ER-3
+     - Shunt figures quoted from the three corners did not hold at the
+       crossings: the trip read 67.8 mV at sf, 1.98 V, -40 C, the sink
+       reached only 451 uA at X 0.3 V above Y and 509 uA at 0.9 V at sf,
+       1.62 V, -40 C, and a 10 ns edge there took X to 0.813 V.
+     - minor
+     - The documents give the shunt's figures over the crossings from the
+       crossings record. Every row holds there, and peak V(X) at sf, 1.62 V,
+       -40 C is in ``x_excursion_window`` at that crossing.
+     - ``make crossings`` (doc/crossings.rst)
