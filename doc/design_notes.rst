@@ -326,12 +326,12 @@ Slew boost overshooting the edge
    keeper were removed.
 
    The shunt is an lvt PMOS pair (MHX on X, MHY on Y, 10/0.5 each) on a
-   48 uA tail. MHY's drain is the sink gate SHUNT_GATE. MHX's current is
+   96 uA tail (48 uA in the entries below until the entry on mid currents). MHY's drain is the sink gate SHUNT_GATE. MHX's current is
    mirrored by MHQ onto MHP (both nfet_01v8_lvt), 1.6 times wider, which pulls
    SHUNT_GATE down, so the gate sits near 0.1 V with X at Y and rises only once
    MHY's current
    exceeds 1.6 times MHX's. The gate drives the sink MHS (20/0.15) through its
-   diode MHM (1/0.15, ratio 20), and RH (50 kOhm) to VSS sets the gate's
+   diode MHM (2/0.15, ratio 10), and RH (50 kOhm) to VSS sets the gate's
    impedance at small currents and holds it low without IBIAS. The study
    decks named in the entries below ran with ngspice outside the project at
    tt, ss and ff, with the passives' parameter set at nominal.
