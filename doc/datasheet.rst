@@ -35,12 +35,13 @@ figures`_).
                            |
     Y -------------+       X ------------------------------+
                    |       |                               |
-              +----+-------+---------------+   G   +-------+-------------------+
+              +----+-------+---------------+   GM  +-------+-------------------+
               | ccii_fvf                   |------>| ccii_zout                 |
-              |   MN4 diode, source Y      |       |   MZ, gate G, drain D     |
-              |   M1 follower, source X    |       |   MC cascode, D to Z      |
-              |   MS shunt, gate G, on X   |       | boost_amp                 |
-              |   X shunt, X against Y     |       |   X and D in, drives VC   |
+              |   MN4 diode, source Y      |       |   MZ, gate GM, drain D    |
+              |   M1 follower, drain G     |       |   MC cascode, D to Z      |
+              |   M1B, RS: G above GM      |       | boost_amp                 |
+              |   MS shunt, gate GM, on X  |       |   X and D in, drives VC   |
+              |   X shunt, X against Y     |       |   ceiling on VC           |
               +----------------------------+       +------------+--------------+
                   ^ Ibf, Ibd      | Iby                         |
                   |               v                             |
@@ -98,7 +99,7 @@ figure is the worst settled OUT - Z of the function bench in the same run
      - both
      - input
      - Bias voltage for X, through 10 kOhm
-     - 0.42 to 0.48 V, pin current mean -58 nA and sigma 154 nA
+     - 0.42 to 0.48 V, pin current mean -2.4 nA and sigma 151 nA
    * - Z
      - both
      - output
@@ -155,8 +156,8 @@ Power-up order
 ~~~~~~~~~~~~~~
 
 IBIAS must flow before the photodiode is lit. With photocurrent and no IBIAS
-nothing sinks X. In ngspice X then rises to 9 to 14 V (the run with IBIAS
-5 us late in the startup bench, extracted core), because the bench
+nothing sinks X. In ngspice X then rises to 14.6 to 20.0 V (the run with
+IBIAS 5 us late in the startup bench, extracted core), because the bench
 photodiode has no junction. On silicon X will rise to the photodiode's own
 forward voltage above VDD. The X shunt is also held off while IBIAS is
 absent. Once IBIAS flows the conveyor recovers, as given under `Start-up with
@@ -171,13 +172,17 @@ capacitors high) and ff (1.98 V, 85 C, resistors and capacitors low). Every
 deck that includes ``sawlume_core`` simulates the capacitance-only extraction
 of the drawn core together with the schematic of the buffer, which is not
 drawn. For that reason signoff reports "met on the schematic" for those rows.
-The benches that wire the leaf cells themselves (the three loop gains,
-headroom and the boost trip) run on the leaf schematics. The two model rows
+The benches that wire the leaf cells themselves (the loop gains of the
+FVF, the gain boost and the X shunt, headroom and the shunt trip) run on the
+leaf schematics. The two model rows
 compare the behavioural model, fitted at the same corner from the extracted
 core, with the transistors, and every error is untrimmed. Binding limits are the
 specification's, and the remaining rows carry the project's own limits. The
-same configuration, and the core's own (``signoff/core.toml``), also ended
-with SIGNOFF PASS under ``signoff run --release``, with no row pending.
+run is the one in the clean-clone run of ``.ci/run`` on the commit that
+changed the circuit last, and it ended with SIGNOFF PASS, as did the core's
+own configuration (``signoff/core.toml``). ``signoff/pending`` lists the
+parts of the plan that are not built yet, under keys of the project's own,
+and ``signoff run --release`` was not run on this design.
 
 .. include:: datasheet_figures.rst
 
@@ -195,45 +200,45 @@ The main figures, from the same run, are repeated below.
      - Netlist
    * - Transfer error, Ix 10 to 500 uA, Z 0.7 to 1.0 V (%)
      - <= 1.0
-     - 0.027
-     - 0.017
      - 0.044
+     - 0.035
+     - 0.054
      - extracted core
    * - Vx - Vy offset sigma, 30 mismatch samples, Ix = 100 uA (mV)
      - <= 1.5
-     - 0.42
+     - 0.41
      -
      -
      - extracted core
    * - Rz at Ix = 100 uA, least over Z (MOhm)
      - >= 3
-     - 94.5
-     - 88.0
-     - 78.6
+     - 56.9
+     - 50.4
+     - 56.2
      - extracted core
    * - Rz over the baseline's (x)
      - >= 10
-     - 379
+     - 228
      -
      -
      - extracted core
    * - Current-gain bandwidth at Ix = 10 uA (MHz)
      - >= 5
-     - 6.80
-     - 6.98
-     - 6.86
+     - 7.55
+     - 7.72
+     - 7.65
      - extracted core
    * - FVF loop phase margin, least of six currents (deg)
      - >= 55
-     - 70.7
-     - 69.8
-     - 66.9
+     - 69.4
+     - 67.7
+     - 65.6
      - leaf schematics
    * - Gain-boost loop phase margin (deg)
      - >= 55
-     - 74.5
-     - 75.2
-     - 73.8
+     - 78.4
+     - 79.3
+     - 77.7
      - leaf schematics
    * - Buffer phase margin on 2 pF (deg)
      - >= 55
@@ -243,29 +248,30 @@ The main figures, from the same run, are repeated below.
      - extracted core
    * - Supply current at Ix = 0 (mA)
      - <= 0.6
-     - 0.244
+     - 0.320
      -
      -
      - extracted core
    * - Start-up, ramp end to Iz within 1% (us)
      - <= 20
-     - 0.21
-     - 0.20
-     - 0.20
+     - 0.18
+     - 0.17
+     - 0.18
      - extracted core
 
-The stretch goals are met at tt in the same run, with Rz at 94.5 MOhm against
-a goal of 20 MOhm and a transfer error of 0.027 % against a goal of 0.3 %.
-The behavioural model's Z current is within 0.019, 0.0070 and 0.036 % of
+The stretch goals are met at tt in the same run, with Rz at 56.9 MOhm against
+a goal of 20 MOhm and a transfer error of 0.044 % against a goal of 0.3 %.
+The behavioural model's Z current is within 0.019, 0.0070 and 0.035 % of
 the transistors' at tt, ss and ff (limit 0.3 %, model against the extracted
 core, see `Behavioural model`_).
 
 Area
 ----
 
-The drawn core is 191.7 by 172.8 um, and signoff reports 35,183 um2 for it
-(``sawlume_core.area_um2``) from the drawn layout. It is drawn in Magic by
-``layout/sawlume_core.tcl`` (``make layout``) as one flat cell in seven rows,
+The drawn core is 272.6 by 204.0 um, read from the GDS of the run described
+under `Performance`_, and signoff reports 55,608 um2 for it
+(``sawlume_core.area_um2``) in the same run. It is drawn in Magic by
+``layout/sawlume_core.tcl`` (``make layout``) as one flat cell in eight rows,
 with the MIM capacitors placed over the PMOS arrays. MS and MZ form one
 common-centroid row with a dummy at each end. The buffer is not drawn and is
 not part of the area. The plot below is redrawn from the built GDS by
@@ -294,23 +300,23 @@ IN) was taken on the buffer alone, on its 2 pF load with the input at 0.85 V.
      - Samples
      - Netlist
    * - Vx - Vy offset, sigma
-     - 0.42 mV
+     - 0.41 mV
      - 30
      - extracted core
    * - Vx - Vy offset, mean
-     - -2.0 mV
+     - -1.7 mV
      - 30
      - extracted core
    * - Y pin current, mean
-     - -58 nA
+     - -2.4 nA
      - 30
      - extracted core
    * - Y pin current, sigma
-     - 154 nA
+     - 151 nA
      - 30
      - extracted core
    * - Iz/Ix - 1 at 10 uA, sigma
-     - 1.28 %
+     - 1.25 %
      - 100
      - extracted core
    * - Buffer offset, 3 sigma
@@ -385,16 +391,17 @@ Figures in this section are from the sign-off run described under
 X shunt and laser turn-on
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Only Ibf charges the compensation network at G, which on its own would let a
+Only Ibf charges the compensation network at GM, which on its own would let a
 laser turn-on step throw X far above its bias. The X shunt compares X with Y
-through an lvt PMOS pair and, past a dead band, sinks current from X in
-proportion to X - Y, up to about 0.7 mA. With X at Y its gate is held under
-0.1 V. The photocurrent that it sinks is not copied to Z, so Iz lags a fast
-edge instead of overshooting it, while Ibf brings MS up. The figures below
-were taken with ``signoff sim ... --schematic`` at tt, ss and ff, the trip,
-leakage and loop margin on the leaf schematics and the rest on the core's
-schematic. The trip and leakage rows are judged at both ends of the supply,
-temperature, Y and IBIAS ranges, and so is the second peak V(X) row.
+through an lvt PMOS pair on a 96 uA tail and, past a dead band, sinks current
+from X in proportion to X - Y through a 1 to 10 NMOS mirror. It sinks 0.45 to
+0.75 mA with X 0.3 V above Y over the corners and crossings, least at sf,
+1.62 V, -40 C. With X at Y its gate sits near 0.1 V. The photocurrent that it
+sinks is not copied to Z, so Iz lags a fast edge instead of overshooting it,
+while Ibf brings MS up. The trip, leakage and loop margin come from the leaf
+schematics and the rest from the extracted core, in the run described under
+`Performance`_. The trip and leakage rows and the second peak V(X) row are
+judged at both ends of the supply, temperature, Y and IBIAS ranges.
 
 .. list-table::
    :header-rows: 1
@@ -406,40 +413,48 @@ temperature, Y and IBIAS ranges, and so is the second peak V(X) row.
      - Netlist
    * - X shunt trip (1 uA out of X), X above Y (mV)
      - >= 25
-     - 74.5
+     - 80.7
      - leaf schematics
-   * - X shunt current with X at Y, also over 30 samples at tt (nA)
+   * - X shunt current with X at Y (nA)
      - <= 1
-     - 0.21
+     - 0.134
      - leaf schematics
-   * - X shunt loop margin, shunt at 10 and 500 uA (degrees)
+   * - The same over 30 samples at tt, 85 C, Y at 0.42 and 0.48 V (nA)
+     - <= 1
+     - 0.194
+     - leaf schematics
+   * - X shunt loop margin, six shunt currents from 10 to 500 uA (degrees)
      - >= 45
-     - 54.4
+     - 55.2
      - leaf schematics
    * - Peak V(X), direct 10 to 500 uA steps with 10 ns edges, corners (V)
      - <= 0.9
-     - 0.740
-     - core schematic
+     - 0.751
+     - extracted core
    * - Peak V(X), also at the supply, temperature and window ends (V)
      - <= 0.9
-     - 0.763
-     - core schematic
+     - 0.789
+     - extracted core
    * - Peak Iz above the settled Ix after 100 ns, 300 ns and 1 us edges (%)
      - <= 10
-     - 2.45
-     - core schematic
+     - 2.90
+     - extracted core
    * - Iz below the settled 10 uA after the falling edges (%)
      - <= 10
-     - -0.022
-     - core schematic
+     - -0.032
+     - extracted core
    * - Least and greatest V(Z) during those edges (V)
      - 0.7 to 1.0
-     - 0.712, 0.996
-     - core schematic
+     - 0.711, 0.996
+     - extracted core
    * - Settling to 1 % of Ix after each of those edges' end (us)
      - <= 1
-     - 0.17
-     - core schematic
+     - 0.20
+     - extracted core
+   * - Peak V(X) during those edges (V)
+     - <= 0.9
+     - 0.706
+     - extracted core
 
 The peak V(X) is taken in the function bench, whose last steps go straight
 from 10 to 500 uA and back with 10 ns edges, and its limit keeps at least
@@ -447,14 +462,25 @@ from 10 to 500 uA and back with 10 ns edges, and its limit keeps at least
 figures come from the edge bench, which steps between 10 and 500 uA with
 100 ns, 300 ns and 1 us edges. A negative dip means that Iz never fell below
 the settled level. Edges faster than 10 ns are outside the operating
-conditions.
+conditions. The figures at the crossings are in the record "Crossings".
+
+Ceiling on VC
+~~~~~~~~~~~~~
+
+When Z is shorted to VSS, D collapses and boost_amp drives VC, the MC gate,
+to VDD. On release the gate-drain capacitance of MC kicked VC 0.49 to 0.55 V
+above VDD on the core's schematic at tt, ss, ff and the crossings before the
+ceiling was added. MK, an lvt PMOS from VC to VSS whose
+gate sits a diode below VDD, now takes that charge. In the z_short bench (Z
+shorted to VSS through 10 Ohm for 3 us and released, at 10 and 500 uA) VC
+stays at least 57.0 mV below VDD at tt, ss and ff on the extracted core.
 
 Start-up with IBIAS late
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 The startup bench ramps the supply over 10 us and lights the photodiode at
 10 uA at the ramp's end. A second circuit in the same deck receives IBIAS 5 us
-late. With IBIAS late, Iz settles 7.0 to 7.1 us after the ramp's end at tt,
+late. With IBIAS late, Iz settles 7.0 to 7.2 us after the ramp's end at tt,
 ss and ff (settle_late_us of the startup bench). The
 figures below were taken at tt over 30 mismatch samples on the extracted
 core. Each settling time ends when Iz stays within 1 % of that sample's own
@@ -470,15 +496,15 @@ final value.
      - Netlist
    * - Start-up over 30 samples, settled to its own level (us)
      - <= 20
-     - 0.21
+     - 0.18
      - extracted core
    * - Start-up with IBIAS 5 us late, 30 samples (us)
      - <= 20
-     - 7.01
+     - 7.09
      - extracted core
    * - OUT against Z after power-up, 30 samples, both runs (mV)
      - <= 3
-     - 1.91
+     - 1.88
      - extracted core
 
 Crossings
@@ -496,9 +522,13 @@ are:
 - ff at 1.98 V and 85 C with passives high
 
 Decks that include the core ran on its extracted layout beside the buffer
-schematic, and the loop gains, headroom and boost trip on the leaf
-schematics. Every row was met at every crossing. The worst figures of the main
-rows are listed below.
+schematic, and the loop gains of the FVF, the gain boost and the X shunt,
+headroom and the shunt trip on the leaf schematics. Every row was met at
+every crossing but one: at ff, 1.98 V, 85 C with passives high the load
+leaves Z 4.5 mV above 0.7 V at 500 uA, and a 1.6 % overshoot of Iz after the
+100 ns and 300 ns edges takes Z to 0.69975 V (row edge_z_low). That case is
+listed in ``signoff/pending``. The worst figures of the main rows are listed
+below.
 
 .. list-table::
    :header-rows: 1
@@ -508,41 +538,62 @@ rows are listed below.
      - Worst
      - Crossing
    * - transfer_error
-     - 0.060836 %
-     - ss_1v62_85c
+     - 0.086518 %
+     - ss_passives_low
    * - rz
-     - 35.165 MOhm
-     - ff_1v62_85c
+     - 24.466 MOhm
+     - ss_passives_low
    * - rz_vs_baseline
-     - 133.39 x
-     - ff_1v62_85c
+     - 111.6 x
+     - ss_passives_low
    * - bandwidth
-     - 5.3704 MHz
+     - 6.0064 MHz
      - ss_1v62_85c
    * - pm_fvf
-     - 62.984 deg
-     - ff_1v62_m40c
+     - 61.503 deg
+     - ss_passives_low
    * - pm_boost
-     - 73.663 deg
-     - ss_1v98_85c
-   * - pm_buffer
-     - 77.834 deg
-     - ff_1v62_85c
-   * - supply_current
-     - 0.24539 mA
+     - 77.685 deg
      - fs_1v98_85c
+   * - pm_buffer
+     - 77.842 deg
+     - ff_1v62_85c
+   * - pm_shunt
+     - 56.111 deg
+     - ss_1v62_85c
+   * - supply_current
+     - 0.32441 mA
+     - ss_1v98_85c
    * - startup
-     - 0.23532 us
+     - 0.198 us
      - ss_1v62_85c
    * - x_excursion_window
-     - 0.83079 V
-     - fs_1v62_m40c, fs_1v98_85c
+     - 0.83047 V
+     - sf_1v62_m40c, sf_1v98_85c
+   * - edge_rise
+     - 4.0832 %
+     - ss_passives_low
+   * - edge_z_low
+     - 0.69975 V
+     - ff_passives_high
+   * - edge_settle
+     - 0.23923 us
+     - ss_1v62_85c
    * - headroom_window
-     - 3.498 mV
+     - 13.642 mV
      - sf_1v62_m40c, sf_1v98_85c
-   * - boost_trip
-     - 32.509 mV
+   * - headroom_fvf_loop_window
+     - 46.328 dB
+     - fs_1v62_m40c, fs_1v98_85c
+   * - shunt_trip
+     - 75.333 mV
      - sf_1v62_m40c, sf_1v98_85c
+   * - shunt_leak
+     - 0.34003 nA
+     - sf_1v62_m40c, sf_1v98_85c
+   * - vc_ceiling
+     - 42.144 mV
+     - ss_passives_low
 
 Rows with their own supply, temperature and window points replace the
 crossing's supply and temperature with those points, which is why the window

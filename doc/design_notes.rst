@@ -273,6 +273,16 @@ G floor at the top of the window
    match the design without the shift within 1.5 degrees, so that size was
    kept. The X shunt sinks from X and touches neither G nor GM.
 
+Z under its window after an edge at ff with passives high
+   At the crossing ff, 1.98 V, 85 C with the resistors high the bench's load
+   drops 0.2955 V at 500 uA, so Z settles 4.5 mV above the 0.7 V end of its
+   window. Iz overshoots the settled Ix by 1.6 % after the 100 ns and 300 ns
+   rising edges, about 0.2 us after the edge's end, as MS takes the current
+   over from the shunt, and Z dips to 0.69975 V (``make crossings``, row
+   ``edge_z_low``, extracted core). The same row reads 0.711 V or more at tt,
+   ss and ff. This case is not mended and stands in ``signoff/pending``; it
+   needs the rising overshoot held under 1.5 % at that crossing.
+
 Falling edge undershoot through the level shift
    With the level shift of the entry above beside the X shunt, Iz dipped
    below the settled 10 uA after every falling edge of the edge bench, by
@@ -289,7 +299,8 @@ Falling edge undershoot through the level shift
    follower's current. The last was kept with RS at 28 um, and CS stays at
    27 by 27 um because 40 by 40 um changed nothing there. On the extracted
    core the dip reads -0.030 to -0.048 % at tt, ss and ff, the bandwidth
-   7.55, 7.72 and 7.65 MHz and pm_fvf 69.4, 67.8 and 65.7 degrees (``signoff
+   7.55, 7.72 and 7.65 MHz (6.01 MHz at ss, 1.62 V, 85 C in ``make
+   crossings``, against 5.37 MHz before the bandwidth entry above) and pm_fvf 69.4, 67.8 and 65.7 degrees (``signoff
    sim signoff/sawlume.toml edges bw pm_fvf --corner tt,ss,ff``).
 
 Slew boost slowed by the drawn wiring

@@ -359,9 +359,12 @@ tt, ss and ff corners unless the row says otherwise.
        0.7 mA. The sunk current is not copied, so Iz lags the edge. On the
        extracted core the worst rising overshoot is 2.9 %, Z stays within
        0.711 to 0.996 V and Iz settles to 1 % in 0.20 us at tt, ss and ff.
+       At the crossing ff, 1.98 V, 85 C with passives high, where the load
+       leaves Z 4.5 mV above 0.7 V at 500 uA, a 1.6 % overshoot takes Z to
+       0.69975 V; that case is open and listed.
      - ``edges`` (project rows ``edge_rise``, ``edge_fall``, ``edge_z_low``,
        ``edge_z_high``, ``edge_settle``, ``edge_x_excursion``), ``make
-       crossings``
+       crossings``, ``signoff/pending`` (``edge_z_crossing``)
    * - ST-2
      - With IBIAS 20 us late and the photodiode lit, X reached 7.8 to
        16.6 V in ngspice, and on silicon it would reach the photodiode's
@@ -391,7 +394,7 @@ tt, ss and ff corners unless the row says otherwise.
      - minor
      - CC went from 60 to 56 um square, RC from 2.2 to 2.8 um, CB from 30 to
        50 um square, and M1B drives GM directly. The same crossing reads
-       the figure of ``doc/crossings.rst`` on the extracted core.
+       6.01 MHz on the extracted core, 20 % over the row.
      - ``bw`` (bandwidth), ``make crossings``
    * - DL-1
      - Tap rings of the drawn core are joined through li only, and no guard

@@ -25,49 +25,49 @@ Commands::
      - Sigma, 85 C
    * - Iz/Ix - 1 at 10 uA
      - %
-     - -0.252
-     - 1.15
-     - -0.217
-     - 1.02
+     - -0.306
+     - 1.22
+     - -0.267
+     - 1.09
    * - Iz/Ix - 1 at 100 uA
      - %
-     - -0.0696
-     - 0.23
-     - -0.0605
-     - 0.203
+     - -0.0744
+     - 0.246
+     - -0.0657
+     - 0.218
    * - Iz/Ix - 1 at 500 uA
      - %
-     - -0.0335
-     - 0.175
-     - -0.0271
-     - 0.317
+     - -0.0463
+     - 0.163
+     - -0.054
+     - 0.286
    * - offset current of the two-point fit (10 and 500 uA)
      - nA
-     - -22.6
-     - 113
-     - -19.6
-     - 107
+     - -26.8
+     - 119
+     - -22.1
+     - 110
    * - gain error of the two-point fit
      - %
-     - -0.029
-     - 0.171
-     - -0.0232
-     - 0.322
+     - -0.0409
+     - 0.155
+     - -0.0496
+     - 0.287
    * - error left at 100 uA after the two-point trim
      - %
-     - -0.0179
-     - 0.14
-     - -0.017
-     - 0.271
+     - -0.00653
+     - 0.131
+     - 0.00653
+     - 0.248
    * - change of the offset current from 27 to 85 C
      - nA
-     - 2.94
+     - 4.77
      - 18.9
      -
      -
    * - change of the gain error from 27 to 85 C
      - %
-     - 0.00582
-     - 0.161
+     - -0.00861
+     - 0.146
      -
      -

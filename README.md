@@ -64,76 +64,80 @@ XS, joined to X in `sawlume_core`, so that its loop can be broken on a bench.
 | OUT load | 2 pF |
 
 IBIAS must flow before the photodiode is lit. With photocurrent and no IBIAS nothing sinks X,
-which in ngspice rises to 9 to 14 V (the late-IBIAS startup run of the results below,
-extracted core; the bench's photodiode has no junction) and on silicon
-to the photodiode's own forward voltage above VDD.
+because the X shunt is held off too. In ngspice X then rises to 14.6 to 20.0 V (the late-IBIAS
+startup run of the results below, extracted core; the bench's photodiode has no junction), and
+on silicon to the photodiode's own forward voltage above VDD.
 
 ## Results
 
-Every figure below is from one `signoff run signoff/sawlume.toml` at tt (1.8 V, 27 C), ss
-(1.62 V, -40 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). In every deck that
-includes `sawlume_core` the core is its capacitance-only extraction of the drawn layout
-(`make layout`), and the buffer, which is not drawn, is its schematic. For that reason
-signoff's own status says "met on the schematic" for those rows. Benches that wire the leaf
-cells themselves (the three loop gains, headroom and the boost trip) run on the leaf
-schematics. Errors are untrimmed. The model bench fits the behavioural model at each corner from
-the extracted core and compares the two there.
+Every figure below is from one `signoff run signoff/sawlume.toml`, the one in the clean-clone
+run of `.ci/run` on the commit that changed the circuit last, at tt (1.8 V, 27 C), ss (1.62 V,
+-40 C, resistors and capacitors high) and ff (1.98 V, 85 C, low). In every deck that includes
+`sawlume_core` the core is its capacitance-only extraction of the drawn layout (`make layout`),
+and the buffer, which is not drawn, is its schematic. For that reason signoff's own status says
+"met on the schematic" for those rows. Benches that wire the leaf cells themselves (the loop gains
+of the FVF, the gain boost and the X shunt, headroom and the shunt trip) run on the leaf
+schematics. Errors are untrimmed. The
+model bench fits the behavioural model at each corner from the extracted core and compares the
+two there.
 
 | Row | Limit | Netlist | tt | ss | ff |
 |---|---|---|---|---|---|
-| Transfer error, Ix 10 to 500 uA, Z 0.7 to 1.0 V (%) | <= 1.0 | extracted core | 0.027 | 0.017 | 0.044 |
-| Vx - Vy offset sigma, 30 mismatch samples, Ix = 100 uA (mV) | <= 1.5 | extracted core | 0.42 | | |
-| Rz at Ix = 100 uA, least over Z (MOhm) | >= 3 | extracted core | 94.5 | 88.0 | 78.6 |
-| Rz over the baseline's (x) | >= 10 | extracted core | 379 | | |
-| Current-gain bandwidth at Ix = 10 uA (MHz) | >= 5 | extracted core | 6.80 | 6.98 | 6.86 |
-| FVF loop phase margin, least of six currents (deg) | >= 55 | leaf schematics | 70.7 | 69.8 | 66.9 |
-| Gain-boost loop phase margin (deg) | >= 55 | leaf schematics | 74.5 | 75.2 | 73.8 |
+| Transfer error, Ix 10 to 500 uA, Z 0.7 to 1.0 V (%) | <= 1.0 | extracted core | 0.044 | 0.035 | 0.054 |
+| Vx - Vy offset sigma, 30 mismatch samples, Ix = 100 uA (mV) | <= 1.5 | extracted core | 0.41 | | |
+| Rz at Ix = 100 uA, least over Z (MOhm) | >= 3 | extracted core | 56.9 | 50.4 | 56.2 |
+| Rz over the baseline's (x) | >= 10 | extracted core | 228 | | |
+| Current-gain bandwidth at Ix = 10 uA (MHz) | >= 5 | extracted core | 7.55 | 7.72 | 7.65 |
+| FVF loop phase margin, least of six currents (deg) | >= 55 | leaf schematics | 69.4 | 67.7 | 65.6 |
+| Gain-boost loop phase margin (deg) | >= 55 | leaf schematics | 78.4 | 79.3 | 77.7 |
 | Buffer phase margin on 2 pF (deg) | >= 55 | extracted core | 88.5 | 97.3 | 78.0 |
-| Supply current at Ix = 0 (mA) | <= 0.6 | extracted core | 0.244 | | |
-| Function, settled error in the stepped transient (%) | <= 1.0 | extracted core | 0.027 | 0.017 | 0.044 |
-| Start-up, ramp end to Iz within 1% (us) | <= 20 | extracted core | 0.21 | 0.20 | 0.20 |
-| Model Iz against the transistors', five currents, Z = 0.85 V (%) | <= 0.3 | model and extracted core | 0.019 | 0.0070 | 0.036 |
+| Supply current at Ix = 0 (mA) | <= 0.6 | extracted core | 0.320 | | |
+| Function, settled error in the stepped transient (%) | <= 1.0 | extracted core | 0.043 | 0.034 | 0.053 |
+| Start-up, ramp end to Iz within 1% (us) | <= 20 | extracted core | 0.18 | 0.17 | 0.18 |
+| Model Iz against the transistors', five currents, Z = 0.85 V (%) | <= 0.3 | model and extracted core | 0.019 | 0.0070 | 0.035 |
 
-The stretch rows read Rz of 94.5 MOhm (goal 20) and a transfer error of 0.027 % (goal 0.3) at
+The stretch rows read Rz of 56.9 MOhm (goal 20) and a transfer error of 0.044 % (goal 0.3) at
 tt. The project's own rows, from the same run:
 
 | Row | Limit | Netlist | Worst |
 |---|---|---|---|
-| Random error at 10 uA, sigma of 100 samples, tt (%) | <= 2.6 (stretch 1.3) | extracted core | 1.28 |
+| Random error at 10 uA, sigma of 100 samples, tt (%) | <= 2.6 (stretch 1.3) | extracted core | 1.25 |
 | Buffer offset, 3 sigma of 100 samples, tt (mV) | <= 3 | buffer schematic | 1.97 |
-| DC copy on the rz bench, Z at 0.85 V (%) | <= 1.0 | both | 0.0030 |
-| Super-cascode side's own Rz (MOhm) | >= 300 | leaf schematics | 2405 |
+| DC copy on the rz bench, Z at 0.85 V (%) | <= 1.0 | both | 0.0035 |
+| Super-cascode side's own Rz (MOhm) | >= 300 | leaf schematics | 2408 |
 | Buffer output against Z, settled, and its ripple (mV) | <= 3 | extracted core | 0.12 |
-| Iz ripple on the settled plateaus (%) | <= 1.0 | extracted core | 5.4e-6 |
-| Peak V(X), direct 10 to 500 uA steps with 10 ns edges, corners (V) | <= 0.9 | core schematic | 0.740 |
-| Peak V(X), also at the supply, temperature and window ends (V) | <= 0.9 | core schematic | 0.763 |
-| Peak Iz above the settled Ix after 100 ns, 300 ns and 1 us edges (%) | <= 10 | core schematic | 2.45 |
-| Iz below the settled Ix after the falling edges (%) | <= 10 | core schematic | -0.022 |
-| V(Z) during the edge runs (V) | 0.7 to 1.0 | core schematic | 0.712 to 0.996 |
-| Settling to 1 % of Ix after each edge's end (us) | <= 1 | core schematic | 0.17 |
-| Start-up over 30 samples, settled to its own level (us) | <= 20 | extracted core | 0.21 |
-| Start-up with IBIAS 5 us late, 30 samples (us) | <= 20 | extracted core | 7.01 |
-| OUT against Z after power-up, 30 samples, both runs (mV) | <= 3 | extracted core | 1.91 |
-| Least headroom margin, supply and temperature crossings (mV) | >= 0 | leaf schematics | 20.9 |
-| Least headroom margin, also at the window ends (mV) | >= 0 | leaf schematics | 14.9 |
+| Iz ripple on the settled plateaus (%) | <= 1.0 | extracted core | 3.7e-5 |
+| Peak V(X), direct 10 to 500 uA steps with 10 ns edges, corners (V) | <= 0.9 | extracted core | 0.751 |
+| Peak V(X), also at the supply, temperature and window ends (V) | <= 0.9 | extracted core | 0.789 |
+| Peak Iz above the settled Ix after 100 ns, 300 ns and 1 us edges (%) | <= 10 | extracted core | 2.90 |
+| Iz below the settled 10 uA after the falling edges (%) | <= 10 | extracted core | -0.032 |
+| V(Z) during the edge runs (V) | 0.7 to 1.0 | extracted core | 0.711 to 0.996 |
+| Settling to 1 % of Ix after each edge's end (us) | <= 1 | extracted core | 0.20 |
+| Peak V(X) during those edges (V) | <= 0.9 | extracted core | 0.706 |
+| Start-up over 30 samples, settled to its own level (us) | <= 20 | extracted core | 0.18 |
+| Start-up with IBIAS 5 us late, 30 samples (us) | <= 20 | extracted core | 7.09 |
+| OUT against Z after power-up, 30 samples, both runs (mV) | <= 3 | extracted core | 1.88 |
+| Least headroom margin, supply and temperature crossings (mV) | >= 0 | leaf schematics | 59.7 |
+| Least headroom margin, also at the window ends, Y 0.42 to 0.48 V (mV) | >= 0 | leaf schematics | 19.7 |
 | FVF loop gain at 500 uA, where MS and MZ may be in triode (dB) | >= 40 | leaf schematics | 49.8 |
-| X shunt trip (1 uA), X above Y, crossings and window ends (mV) | >= 25 | leaf schematics | 74.5 |
-| X shunt current with X at Y, also over 30 samples (nA) | <= 1 | leaf schematics | 0.21 |
-| X shunt loop margin, shunt at 10 and 500 uA (degrees) | >= 45 | leaf schematics | 54.4 |
-| Transfer error that the model predicts, Ix 10 to 500 uA, Z 0.7 to 1.0 V (%) | <= 1.0 | model | 0.044 |
+| The same at the window ends (dB) | >= 40 | leaf schematics | 46.6 |
+| X shunt trip (1 uA), X above Y, supply, temperature and window ends (mV) | >= 25 | leaf schematics | 80.7 |
+| X shunt current with X at Y, the same ends (nA) | <= 1 | leaf schematics | 0.134 |
+| The same over 30 samples, 85 C, Y at 0.42 and 0.48 V (nA) | <= 1 | leaf schematics | 0.194 |
+| X shunt loop margin, six shunt currents from 10 to 500 uA (deg) | >= 45 | leaf schematics | 55.2 |
+| Least VDD - V(VC) after Z is shorted to VSS and released (mV) | >= 0 | extracted core | 57.0 |
+| Transfer error that the model predicts, Ix 10 to 500 uA, Z 0.7 to 1.0 V (%) | <= 1.0 | model | 0.053 |
 
-Over the 30 offset samples the Vx - Vy offset has a mean of -2.0 mV (the different Vds of M1
-and MN4) and the Y pin current a mean of -58 nA and a sigma of 154 nA. With IBIAS 5 us late,
-Iz settles 7.0 to 7.1 us after the ramp's end at tt, ss and ff (extracted core). The random error over the range, as an offset
-current and a gain error with what a two-point trim leaves, is recorded in
-`doc/mismatch_range.rst` (`make mismatch-range`), and the benches at ten crossings of process,
-supply, temperature and passives in `doc/crossings.rst` (`make crossings`). Rows and parts
-that are not met or not built yet are listed in `signoff/pending`, which CI prints.
-
-The X shunt replaced the slew boost after the run above. The rows of the shunt, the edges and
-peak V(X) therefore come from `signoff sim signoff/sawlume.toml BENCH --corner tt,ss,ff
---schematic`, with the core as a schematic, until the drawn core follows. A negative dip means
-that Iz never fell below the settled level.
+A negative dip means that Iz never fell below its settled level after a falling edge. Over the
+30 offset samples the Vx - Vy offset has a mean of -1.7 mV (the different Vds of M1 and MN4)
+and the Y pin current a mean of -2.4 nA and a sigma of 151 nA. With IBIAS 5 us late, Iz
+settles 7.0 to 7.2 us after the ramp's end at tt, ss and ff (extracted core). The random error
+over the range, as an offset current and a gain error with what a two-point trim leaves, is
+recorded in `doc/mismatch_range.rst` (`make mismatch-range`), the expected random error at
+10 uA from each device's sensitivity in `doc/sensitivity.rst` (`make sensitivity`, 1.18 %), and
+the benches at ten crossings of process, supply, temperature and passives in
+`doc/crossings.rst` (`make crossings`). Rows and parts that are not met or not built yet are
+listed in `signoff/pending`, which CI prints.
 
 ## Cells
 
@@ -165,13 +169,17 @@ between rows (see the design notes).
 `layout/sawlume_core.tcl` draws `sawlume_core` in Magic as one flat cell (`make layout` writes
 `build/layout/sawlume_core.gds`, which is never committed). The devices are the kit's own
 generators, placed from a device table and a row floorplan at the top of the script, and the
-script draws their straps and risers itself. The cell is 191.7 by 172.8 um in seven rows, and
-signoff gives 35,183 um2 for `sawlume_core.area_um2`. MS and MZ form one row of sixteen
+script draws their straps and risers itself. The cell is 272.6 by 204.0 um in eight rows (read
+from the GDS of the run of the results above), and signoff gives 55,608 um2 for
+`sawlume_core.area_um2`. It grew from 35,183 um2 with the X shunt, the VC ceiling, the wider Ibf
+cascodes and the larger capacitors; the floorplan by signal flow comes with the whole macro. MS and MZ form one row of sixteen
 one-finger units (ABBA order) with a dummy at each end, their sources returned to VSS at the
 array's centre through a 2 um strap, and boost_amp takes X and D from the MS and MZ drain
 straps at the centre. MPF, MPZ and MPD are interleaved in one array folded over two rows, their
-cascodes in a second, M1 and MN4 are a common-centroid pair, and the boost_amp pair, folding
-sinks and loads are matched the same way. The MIM capacitors sit over the PMOS arrays. Every
+cascodes in a second array folded the same way, M1 and MN4 are a common-centroid pair (M1B
+beside them), and the boost_amp pair MIP/MIN and loads MP1/MP2 are ABBA groups with dummies.
+The folding sinks MN1 and MN2 are one unit each, drawn side by side (AB) between dummies, and the
+X shunt's pair MHX/MHY likewise. The MIM capacitors sit over the PMOS arrays. Every
 port is labelled on metal in the top cell. `signoff/core.toml` holds the core alone to zero
 DRC errors (KLayout and Magic), an LVS match against `cells/lvs/sawlume_core.spice`, and its
 DC copy at 100 uA (`benches/core_dc.sp`, at most 1 %). `make layout-plot` redraws
@@ -270,9 +278,11 @@ range and writes `doc/model_record.rst`.
 The sign-off tool `signoff` is needed; it is installed on the project's machines together
 with ngspice, xschem, Magic, Netgen, KLayout, OpenVAF and the SKY130 kit under `$PDK_ROOT`. Only a run
 whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the
-run ends with `SIGNOFF OPEN`. `signoff/pending` holds one entry, the drawn core, which predates the X shunt. Before the shunt, `signoff/pending` was empty, and `signoff run --release` on
-`signoff/core.toml` and `signoff/sawlume.toml`, run on a clean clone after `.ci/run`, ended
-with `SIGNOFF PASS` for both.
+run ends with `SIGNOFF OPEN`. `signoff/pending` now lists the parts of the plan that are not
+built yet (power-down, the low-current range, the buffer's supply rejection, the drawn macro and
+the dark-current DAC), under keys of the project's own, and no row of a configuration. Both
+configurations ended with `SIGNOFF PASS` in the clean-clone run of `.ci/run` that the results
+above come from; `signoff run --release` was not run on this design.
 
 The whole circuit at the typical corner (the function bench):
 
