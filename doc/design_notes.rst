@@ -298,10 +298,11 @@ Falling edge undershoot through the level shift
    remains, and M1B's drain on GM now moves GM directly with a third of the
    follower's current. The last was kept with RS at 28 um, and CS stays at
    27 by 27 um because 40 by 40 um changed nothing there. On the extracted
-   core the dip reads -0.030 to -0.048 % at tt, ss and ff, the bandwidth
-   7.55, 7.72 and 7.65 MHz (6.01 MHz at ss, 1.62 V, 85 C in ``make
-   crossings``, against 5.37 MHz before the bandwidth entry above) and pm_fvf 69.4, 67.8 and 65.7 degrees (``signoff
-   sim signoff/sawlume.toml edges bw pm_fvf --corner tt,ss,ff``).
+   core, with the final shunt, the dip reads -0.041, -0.032 and -0.051 % at
+   tt, ss and ff, the bandwidth 7.55, 7.72 and 7.65 MHz and pm_fvf 69.4, 67.7
+   and 65.6 degrees (``signoff run signoff/sawlume.toml`` in the clean-clone
+   run of ``.ci/run``), and the bandwidth 6.01 MHz at ss, 1.62 V, 85 C
+   (``make crossings``), against 5.37 MHz before the bandwidth entry above.
 
 Slew boost slowed by the drawn wiring
    On the first extraction of the drawn core every peak of V(X) in the function
