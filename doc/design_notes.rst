@@ -358,11 +358,11 @@ Shunt dead band from a fixed bleed
    down mirrored from the X side (MHQ, MHP) both sharpens the knee and holds
    the gate low. With MHQ and MHP at 4/1 and 6/1 the gate still sat at 0.19 V and
    the sink leaked 2.3 nA at ff, 85 C; at L = 0.5 and 8/13 um it sits at
-   0.10 V (study deck). Drawn equal to MHQ, MHP lets the sink pass up to
-   15.2 nA with X at Y and the trip fall to 32.5 mV (``signoff sim
-   signoff/sawlume.toml shunt_trip --corner tt,ss,ff --samples 0`` on a copy
-   with ``tests/faults/shunt_dead_band_lost.patch``), against at most
-   0.137 nA and at least 79.9 mV without it.
+   0.10 V (study deck). On the final sizes, MHP drawn equal to MHQ lets the
+   sink pass up to 116 nA with X at Y and the trip fall to 16.4 mV
+   (``signoff sim signoff/sawlume.toml shunt_trip --corner tt,ss,ff
+   --samples 0`` on a copy with ``tests/faults/shunt_dead_band_lost.patch``),
+   against at most 0.134 nA and at least 80.7 mV without it.
 
 Sink leakage
    An nfet_01v8 able to sink the full scale leaks mostly through its drain
