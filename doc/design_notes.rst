@@ -384,11 +384,13 @@ Shunt leak at Y of 0.42 V when hot
    the added gate load slowed the shunt, so that peak V(X) rose by 40 mV and
    the shunt's loop margin at ss fell to 48.6 degrees. MHQ and MHP went to
    nfet_01v8_lvt at the same sizes, which keeps MHX out of triode without
-   added load. With X at Y the shunt now sinks at most 0.137 nA at tt, ss and
-   ff over the supply, temperature and window ends, with the trip 79.9 to
-   99.5 mV above Y and the loop margin at least 55.4 degrees (``signoff sim
-   signoff/sawlume.toml shunt_trip pm_shunt --corner tt,ss,ff --samples 0``,
-   leaf schematics), and the crossings are in ``doc/crossings.rst``.
+   added load. With X at Y the shunt then sank at most 0.137 nA at tt, ss
+   and ff over the supply, temperature and window ends, with the trip 79.9
+   to 99.5 mV above Y (``signoff sim signoff/sawlume.toml shunt_trip
+   --corner tt,ss,ff --samples 0``, leaf schematics). On the final sizes of
+   the next entry it sinks at most 0.134 nA there, 0.34 nA at the crossings
+   (sf, 85 C) and 0.194 nA over 30 samples at 85 C, with the trip 75.3 to
+   102.7 mV above Y (the clean-clone sign-off run and ``make crossings``).
 
 Shunt loop margin at small currents
    With a 1 to 100 mirror from MHM to MHS and nothing else on the gate, the
