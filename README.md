@@ -45,8 +45,8 @@ Only Ibf charges the compensation network at GM, which on its own would let a la
 step throw X far above its bias. A regulating X shunt in `ccii_fvf` holds X instead. An lvt
 PMOS pair on a 96 uA tail compares X with Y, and the Y side's current, less 1.6 times the X
 side's (an lvt NMOS mirror), drives a 1 to 10 NMOS mirror whose output sinks from X. The shunt
-sinks 1 uA once X is 80 to 103 mV above Y, and 0.45 to 0.75 mA with X 0.3 V above Y over the
-corners and crossings (least at sf, 1.62 V, -40 C). With X at Y its gate sits near 0.1 V. The photocurrent that it sinks
+sinks 1 uA once X is 75 to 103 mV above Y, and 0.45 to 0.75 mA with X 0.3 V above Y, over the
+corners, window ends and crossings (the least current at sf, 1.62 V, -40 C). With X at Y its gate sits near 0.1 V. The photocurrent that it sinks
 is not copied, so Iz lags a fast edge rather than overshooting it while Ibf brings MS up. A
 50 kOhm resistor holds the sink's gate low while IBIAS is absent. The shunt's output is the port
 XS, joined to X in `sawlume_core`, so that its loop can be broken on a bench.
