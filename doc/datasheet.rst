@@ -347,32 +347,32 @@ run took 30 fixed-seed mismatch samples at tt, 27 and 85 C, with Z held at
      - Sigma, 85 C
    * - Offset current of the two-point fit
      - nA
-     - -22.6
-     - 113
-     - -19.6
-     - 107
+     - -26.8
+     - 119
+     - -22.1
+     - 110
    * - Gain error of the two-point fit
      - %
-     - -0.029
-     - 0.171
-     - -0.0232
-     - 0.322
+     - -0.0409
+     - 0.155
+     - -0.0496
+     - 0.287
    * - Error left at 100 uA after the two-point trim
      - %
-     - -0.0179
-     - 0.14
-     - -0.017
-     - 0.271
+     - -0.00653
+     - 0.131
+     - 0.00653
+     - 0.248
    * - Change of the offset current from 27 to 85 C
      - nA
-     - 2.94
+     - 4.77
      - 18.9
      -
      -
    * - Change of the gain error from 27 to 85 C
      - %
-     - 0.00582
-     - 0.161
+     - -0.00861
+     - 0.146
      -
      -
 
