@@ -446,7 +446,19 @@ Fastest photocurrent edge with the shunt
    ss, ff). With Y at 0.42 and 0.48 V it reads at most 0.783 V, at ff,
    1.62 V, 85 C, Y at 0.48 V and IBIAS at 18 uA (the same bench with
    ``--corner tt,ss,ff --samples 0 --at y_bias=0.42,0.48`` and the supply,
-   temperature and IBIAS ends).
+   temperature and IBIAS ends). Those figures are from the first shunt.
+
+   On the final circuit and the extracted core the direct steps read at
+   most 0.751 V at tt, ss and ff and 0.789 V over the supply, temperature
+   and window ends (the clean-clone sign-off run), and 0.830 V at sf,
+   1.62 V, -40 C (``make crossings``). The same function bench with shorter
+   direct edges was run at the three worst crossings (sf and fs at 1.62 V,
+   -40 C, ss with passives low) with Y at 0.48 V, IBIAS at 18 uA and both
+   temperatures (``signoff sim records/crossings.toml func`` on study copies
+   of the deck, extracted core): 0.849 V at 7 ns, 0.897 V at 5 ns, 0.936 V at
+   3 ns and 0.951 V at 1 ns. The stated fastest edge stays at 10 ns, which
+   leaves 70 mV against the limit at the crossings; 5 ns meets it there
+   with no room for mismatch.
 
 Bandwidth lost to the MS and MZ gates
    The current-gain bandwidth at 10 uA fell from 11.6 MHz on the first cut to

@@ -45,70 +45,70 @@ from the same run.
      - ff worst (%)
      - ff at Iph (uA)
    * - 0.70
-     - 0.0245
+     - 0.0251
      - 500
-     - 0.0114
-     - 219
-     - 0.0435
+     - 0.0169
+     - 10
+     - 0.044
      - 500
    * - 0.75
-     - 0.0243
+     - 0.0248
      - 500
-     - 0.0113
+     - 0.0122
      - 500
-     - 0.0432
+     - 0.0437
      - 500
    * - 0.80
-     - 0.0241
+     - 0.0246
      - 500
-     - 0.0112
+     - 0.0119
      - 500
-     - 0.0429
+     - 0.0433
      - 500
    * - 0.85
-     - 0.0239
+     - 0.0243
      - 500
-     - 0.0111
+     - 0.0117
      - 500
-     - 0.0427
+     - 0.043
      - 500
    * - 0.90
-     - 0.0238
-     - 500
-     - 0.0109
-     - 500
-     - 0.0424
+     - 0.0274
+     - 10
+     - 0.0165
+     - 10
+     - 0.0426
      - 500
    * - 0.95
-     - 0.0236
-     - 500
-     - 0.0118
+     - 0.0354
      - 10
-     - 0.0421
-     - 500
+     - 0.0249
+     - 10
+     - 0.045
+     - 10
    * - 1.00
-     - 0.0267
+     - 0.0434
      - 10
-     - 0.0159
+     - 0.0332
      - 10
-     - 0.0418
-     - 500
+     - 0.0533
+     - 10
    * - every Z
-     - 0.0267
+     - 0.0434
      - 10 at 1.00 V
-     - 0.0159
+     - 0.0332
      - 10 at 1.00 V
-     - 0.0435
-     - 500 at 0.70 V
+     - 0.0533
+     - 10 at 1.00 V
    * - model bench's 18 points
-     - 0.0276
+     - 0.0434
      -
-     - 0.0158
+     - 0.0326
      -
-     - 0.0436
+     - 0.0532
      -
 
-Z was within 9.8 uV of its wanted voltage at every point.
+Z was within 9.6 uV of its wanted voltage at every point.
 
 Step response
 -------------
@@ -131,40 +131,40 @@ so these figures are the response of its two small-signal poles alone.
      - ff settling (ns)
      - ff overshoot (%)
    * - 10 to 50
-     - 130
+     - 128
+     - 0.002
+     - 122
      - 0.000
-     - 124
-     - 0.000
-     - 134
-     - 0.000
+     - 132
+     - 0.017
    * - 50 to 200
      - 114
-     - 0.014
+     - 0.109
      - 109
-     - 0.098
-     - 118
-     - 0.000
+     - 0.239
+     - 119
+     - 0.046
    * - 200 to 500
-     - 107
-     - 0.100
-     - 104
-     - 0.385
-     - 111
-     - 0.004
-   * - 500 to 10
-     - 249
-     - 0.000
-     - 245
-     - 0.000
-     - 241
-     - 0.000
-   * - 10 to 500
-     - 109
-     - 0.101
+     - 108
+     - 0.223
      - 105
-     - 0.389
+     - 0.486
      - 113
-     - 0.004
+     - 0.066
+   * - 500 to 10
+     - 225
+     - 0.000
+     - 227
+     - 0.000
+     - 203
+     - 0.001
+   * - 10 to 500
+     - 110
+     - 0.226
+     - 106
+     - 0.491
+     - 115
+     - 0.067
 
 Parameters
 ----------
@@ -183,81 +183,81 @@ The parameters as the model bench wrote them into each corner's model card.
    * - ``vos``
      - X - Y with no photocurrent
      - mV
-     - -4.02162
-     - -4.18658
-     - -4.28978
+     - -3.56984
+     - -3.73563
+     - -3.73576
    * - ``rx10``
      - X-port resistance at 10 uA
      - Ohm
-     - 33.7383
-     - 26.5903
-     - 50.4418
+     - 31.5913
+     - 25.7149
+     - 43.7089
    * - ``rx500``
      - X-port resistance at 500 uA
      - Ohm
-     - 6.21257
-     - 4.94861
-     - 7.99608
+     - 6.15539
+     - 4.89346
+     - 7.93282
    * - ``iy``
      - current into Y
      - nA
-     - -18.9586
-     - 23.9397
-     - -57.0489
+     - -16.6106
+     - 29.7525
+     - -57.0092
    * - ``gain``
      - current gain dIz/dIx
      -
-     - 0.999753
-     - 0.999886
-     - 0.99956
+     - 0.999747
+     - 0.999879
+     - 0.999555
    * - ``ioff``
      - Iz extrapolated to Ix = 0
      - nA
-     - 3.82604
-     - 1.51412
-     - 6.92274
+     - 4.52678
+     - 2.05539
+     - 7.38998
    * - ``rz10``
      - Z-port resistance at 10 uA
      - MOhm
-     - 108.381
-     - 121.037
-     - 85.0186
+     - 61.8984
+     - 59.3031
+     - 59.3658
    * - ``rz500``
      - Z-port resistance at 500 uA
      - MOhm
-     - 55.4048
-     - 82.2986
-     - 33.8501
+     - 40.0682
+     - 47.0472
+     - 28.9136
    * - ``fn10``
      - natural frequency of the pole pair at 10 uA
      - MHz
-     - 14.1462
-     - 18.8764
-     - 11.7336
+     - 12.9609
+     - 16.3194
+     - 11.0582
    * - ``q10``
      - quality factor of the pole pair at 10 uA
      -
-     - 0.400919
-     - 0.327156
-     - 0.461667
+     - 0.462091
+     - 0.397566
+     - 0.520689
    * - ``fn500``
      - natural frequency of the pole pair at 500 uA
      - MHz
-     - 37.7099
-     - 44.701
-     - 34.0827
+     - 32.6675
+     - 41.4017
+     - 27.174
    * - ``q500``
      - quality factor of the pole pair at 500 uA
      -
-     - 0.603981
-     - 0.724295
-     - 0.53726
+     - 0.639405
+     - 0.747783
+     - 0.57831
    * - ``idd``
      - supply current, bias only
      - mA
-     - 0.242132
-     - 0.238383
-     - 0.243881
+     - 0.318386
+     - 0.309844
+     - 0.320596
    * - ``rbias``
      - IBIAS pin voltage over its current
      - kOhm
