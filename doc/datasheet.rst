@@ -679,8 +679,8 @@ that of the fitted pole pair, so it does not show how Iz lags a direct
 10 to 500 uA step while the shunt holds X. A longer record on the model alone, the transfer curve
 at 200 currents and seven Z voltages and the step response across the
 range, is in the record "Behavioural model over the range" (``make model-record``). On
-the model alone, rising steps with 100 ns edges settle to 1 % within 104 to
-134 ns of the edge's start and the 500 to 10 uA step within 241 to 249 ns,
+the model alone, rising steps with 100 ns edges settle to 1 % within 105 to
+132 ns of the edge's start and the 500 to 10 uA step within 203 to 227 ns,
 over tt, ss and ff.
 
 Plots

@@ -117,8 +117,8 @@ The photocurrent steps through 10, 50, 200, 500, 10 and 500 uA with 100 ns edges
 and 5 us at each level, and the load returns Z to 1.0 V. Settling is the time
 from the start of an edge until Iz stays within 1 % of its final value, the mean
 over the last 1 us of the level. Overshoot is the peak of Iz beyond that final
-value, in % of the step. The model has no slew boost and no large-signal limits,
-so these figures are the response of its two small-signal poles alone.
+value, in % of the step. The model has no X shunt and no large-signal limits, so
+these figures are the response of its two small-signal poles alone.
 
 .. list-table::
    :header-rows: 1

@@ -433,7 +433,7 @@ proc riser_clear {net x} {
 }
 
 # a net that stays below the capacitors gets its riser beside its own devices, so that its
-# straps stay short (the slew boost's inner nodes slowed by tens of fF); the others share
+# straps stay short (tens of fF slowed the inner nodes of the first slew boost); the others share
 # one column each at the left edge
 set below_caps [lindex $row_floor $cap_row]
 set local_risers {}

@@ -415,7 +415,7 @@ def write(path, commands, netlist, corners, results, failures):
         f"{1e6 * PLATEAU:g} us at each level, and the load returns Z to 1.0 V. Settling is the "
         f"time from the start of an edge until Iz stays within {100 * TOLERANCE:g} % of its final "
         f"value, the mean over the last {1e6 * WINDOW:g} us of the level. Overshoot is the peak of "
-        "Iz beyond that final value, in % of the step. The model has no slew boost and no "
+        "Iz beyond that final value, in % of the step. The model has no X shunt and no "
         "large-signal limits, so these figures are the response of its two small-signal poles "
         "alone.")
     if any("steps" in results[corner] for corner in CORNERS):
