@@ -25,7 +25,8 @@ resistance is multiplied by the stage's gain.
             GM
             ▼
  Z ◄────── ccii_zout    MZ (gate GM, drain D), MC cascode (source D, drain Z, gate VC)
- │         boost_amp    lvt PMOS pair on X and D, folded, drives VC so that V(D) = V(X)
+ │         boost_amp    lvt PMOS pair on X and D, folded, drives VC so that V(D) = V(X),
+ │                      with a ceiling on VC a diode below VDD
  ├── RL (res_high_po, 505 Ohm) ── VREF
  └──► buffer            lvt NMOS pair, two stages, Miller RC ──► OUT ── 2 pF
 ```
@@ -46,9 +47,10 @@ step throw X far above its bias. A regulating X shunt in `ccii_fvf` holds X inst
 PMOS pair on a 96 uA tail compares X with Y, and the Y side's current, less 1.6 times the X
 side's (an lvt NMOS mirror), drives a 1 to 10 NMOS mirror whose output sinks from X. The shunt
 sinks 1 uA once X is 75 to 103 mV above Y, and 0.45 to 0.75 mA with X 0.3 V above Y, over the
-corners, window ends and crossings (the least current at sf, 1.62 V, -40 C). With X at Y its gate sits near 0.1 V. The photocurrent that it sinks
-is not copied, so Iz lags a fast edge rather than overshooting it while Ibf brings MS up. A
-50 kOhm resistor holds the sink's gate low while IBIAS is absent. The shunt's output is the port
+corners, window ends and crossings (the least current at sf, 1.62 V, -40 C). With X at Y its
+gate sits near 0.1 V. The photocurrent that it sinks is not copied, so Iz lags a fast edge
+rather than overshooting it while Ibf brings MS up. A 50 kOhm resistor holds the sink's gate
+low while IBIAS is absent. The shunt's output is the port
 XS, joined to X in `sawlume_core`, so that its loop can be broken on a bench.
 
 ## Operating conditions
@@ -172,14 +174,15 @@ generators, placed from a device table and a row floorplan at the top of the scr
 script draws their straps and risers itself. The cell is 272.6 by 204.0 um in eight rows (read
 from the GDS of the run of the results above), and signoff gives 55,608 um2 for
 `sawlume_core.area_um2`. It grew from 35,183 um2 with the X shunt, the VC ceiling, the wider Ibf
-cascodes and the larger capacitors; the floorplan by signal flow comes with the whole macro. MS and MZ form one row of sixteen
-one-finger units (ABBA order) with a dummy at each end, their sources returned to VSS at the
+cascodes and the larger capacitors, and the floorplan by signal flow comes with the whole
+macro. MS and MZ form one row of sixteen one-finger units (ABBA order) with a dummy at each end, their sources returned to VSS at the
 array's centre through a 2 um strap, and boost_amp takes X and D from the MS and MZ drain
 straps at the centre. MPF, MPZ and MPD are interleaved in one array folded over two rows, their
 cascodes in a second array folded the same way, M1 and MN4 are a common-centroid pair (M1B
 beside them), and the boost_amp pair MIP/MIN and loads MP1/MP2 are ABBA groups with dummies.
 The folding sinks MN1 and MN2 are one unit each, drawn side by side (AB) between dummies, and the
-X shunt's pair MHX/MHY likewise. The MIM capacitors sit over the PMOS arrays. Every
+X shunt's pair MHX/MHY likewise. The MIM capacitors sit in one line over the PMOS arrays,
+with CK and CS beyond their right end. Every
 port is labelled on metal in the top cell. `signoff/core.toml` holds the core alone to zero
 DRC errors (KLayout and Magic), an LVS match against `cells/lvs/sawlume_core.spice`, and its
 DC copy at 100 uA (`benches/core_dc.sp`, at most 1 %). `make layout-plot` redraws
