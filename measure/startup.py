@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from measure.table import MeasureError, columns, emit, read
+from measure.table import MeasureError, columns, emit, last_window, read
 
 
 def ramp_end(time, supply):
@@ -44,11 +44,7 @@ def judge(table, tolerance, window, path="", photocurrent=10e-6, shunt=10e6):
     time, supply, ix, iz, vx, vz, vout = columns(table, ["time", "v(vdd)", "ix", "iz", "vx", "vz", "vout"], path)
 
     start = ramp_end(time, supply)
-    if time[-1] - start < 2 * window:
-        raise MeasureError(f"{path}: the run ends too soon after the ramp")
-    tail = time >= time[-1] - window
-    if np.count_nonzero(tail) < 3:
-        raise MeasureError(f"{path}: fewer than three samples in the last {window:.3e} s")
+    tail = last_window(time, start, window, path, "ramp")
     settled_ix = float(np.mean(ix[tail]))
     expected_ix = lit_current(photocurrent, shunt, float(np.mean(supply[tail])), float(np.mean(vx[tail])))
     if abs(settled_ix / expected_ix - 1.0) > tolerance:

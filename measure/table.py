@@ -61,3 +61,14 @@ def emit(name, value, unit_scale=1.0):
     if not math.isfinite(value):
         raise MeasureError(f"{name} is not finite")
     print(f"{name} = {value:.6g}")
+
+
+def last_window(time, start, window, path="", after="start"):
+    """Mask of the last window of a run that goes on for at least two windows
+    after its start and holds three samples or more there."""
+    if time[-1] - start < 2 * window:
+        raise MeasureError(f"{path}: the run ends too soon after the {after}")
+    tail = time >= time[-1] - window
+    if np.count_nonzero(tail) < 3:
+        raise MeasureError(f"{path}: fewer than three samples in the last {window:.3e} s")
+    return tail

@@ -9,7 +9,7 @@ import sys
 import numpy as np
 
 from measure.startup import settle_time
-from measure.table import MeasureError, columns, emit, read
+from measure.table import MeasureError, columns, emit, last_window, read
 
 
 def release(time, gate, supply):
@@ -26,11 +26,7 @@ def release(time, gate, supply):
 def judge(table, tolerance, window, path=""):
     time, supply, vc, iz, ix, gate = columns(table, ["time", "v(vdd)", "vc", "iz", "ix", "vshort"], path)
     start = release(time, gate, supply)
-    if time[-1] - start < 2 * window:
-        raise MeasureError(f"{path}: the run ends too soon after the release")
-    tail = time >= time[-1] - window
-    if np.count_nonzero(tail) < 3:
-        raise MeasureError(f"{path}: fewer than three samples in the last {window:.3e} s")
+    tail = last_window(time, start, window, path, "release")
     settled_ix = float(np.mean(ix[tail]))
     if not settled_ix > 0:
         raise MeasureError(f"{path}: no photocurrent at the end of the run")
