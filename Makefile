@@ -5,7 +5,7 @@ SCHEMATICS := $(sort $(wildcard cells/*.sch))
 NETLISTS := $(SCHEMATICS:.sch=.spice)
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-CORE_LEAVES := ccii_fvf ccii_zout boost_amp bias_mirrors
+CORE_LEAVES := ccii_fvf ccii_zout boost_amp bias_mirrors enable
 LVS_NETLISTS := $(CORE_LEAVES:%=cells/lvs/%.spice) cells/lvs/sawlume_core.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 

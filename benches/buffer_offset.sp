@@ -18,7 +18,8 @@ xpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 L=6 W=72 nf=8 ad='int((nf+1)/2) 
 xpout ib pref vdd vdd sky130_fd_pr__pfet_01v8 L=6 W=72 nf=8 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 
-xdut in out out ib vdd 0 buffer
+xen vdd enb pdn vdd 0 enable
+xdut in out out ib enb pdn vdd 0 buffer
 cadc out 0 2p
 
 .control

@@ -10,7 +10,7 @@ iph vdd pd dc 100u
 vxm pd x dc 0
 vz z 0 dc 0.85
 vbuf ibuf 0 dc 0.9
-xdut vdd 0 ibias x y z ibuf sawlume_core
+xdut vdd 0 ibias vdd x y z ibuf enb pdn sawlume_core
 
 .control
 option reltol=1e-6 abstol=1e-13 vntol=1e-9

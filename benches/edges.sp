@@ -12,7 +12,7 @@ xload zl vref 0 bench_load
 vref vref 0 dc 1
 vzm zl z dc 0
 cadc out 0 2p
-xdut vdd 0 ibias x y z out sawlume
+xdut vdd 0 ibias vdd x y z out sawlume
 
 * 10 to 500 ua and back with 100 ns, 300 ns and 1 us edges, 6 us plateaus
 iph vdd pd pwl(0 10u 4u 10u 4.1u 500u 10.1u 500u 10.2u 10u 16.2u 10u 16.5u 500u

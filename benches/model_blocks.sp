@@ -16,7 +16,7 @@ iph cathode pd dc 10u
 vxm pd x dc 0
 vzs z 0 dc 0.85
 cadc out 0 2p
-xdut vdd 0 ibias x y z out sawlume
+xdut vdd 0 ibias vdd x y z out sawlume
 
 .control
 set num_threads=1

@@ -21,7 +21,7 @@ xload zl vref 0 bench_load
 vref vref 0 dc 1
 vzm zl z dc 0
 cadc out 0 2p
-xdut vdd 0 ibias x y z out sawlume
+xdut vdd 0 ibias vdd x y z out sawlume
 
 * model, on the same bench
 xibiasm ibiasm 0 bench_ibias

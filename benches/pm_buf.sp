@@ -15,8 +15,8 @@ vzm zl z dc 0
 cadc loop_a 0 2p
 
 * sawlume wired out here so that out and fb can be parted
-xcore vdd 0 ibias x y z ibuf sawlume_core
-xbuf z loop_b loop_a ibuf vdd 0 buffer
+xcore vdd 0 ibias vdd x y z ibuf enb pdn sawlume_core
+xbuf z loop_b loop_a ibuf enb pdn vdd 0 buffer
 vinj loop_b loop_a dc 0 ac 0
 iinj 0 loop_a dc 0 ac 0
 .end

@@ -13,11 +13,12 @@ vzm zl z dc 0
 cadc out 0 2p
 
 * sawlume wired out here so that the shunt's output, gm and gs can be parted
-xfvf x y g gs gm loop_a d4 ibias vdd 0 ccii_fvf
+xen vdd enb pdn vdd 0 enable
+xfvf x y g gs gm loop_a d4 iref enb pdn vdd 0 ccii_fvf
 xzout gm d z vc 0 ccii_zout
-xboost x d vc ibst vdd 0 boost_amp
-xbias ibias g d4 z y ibst ibuf vdd 0 bias_mirrors
-xbuf z out out ibuf vdd 0 buffer
+xboost x d vc ibst enb vdd 0 boost_amp
+xbias ibias iref g d4 z y ibst ibuf enb pdn vdd 0 bias_mirrors
+xbuf z out out ibuf enb pdn vdd 0 buffer
 vinj x loop_a dc 0 ac 0
 iinj 0 loop_a dc 0 ac 0
 

@@ -13,7 +13,7 @@ iph vdd pd dc 100u
 vxm pd x dc 0
 vzs z 0 dc 0.85 ac 1
 cadc out 0 2p
-xdut vdd 0 ibias x y z out sawlume
+xdut vdd 0 ibias vdd x y z out sawlume
 
 * the same conveyor wired from its leaf cells, with an ammeter on the ibz cascode drain
 * so that the super-cascode side's current is the difference
@@ -24,12 +24,13 @@ iphl vdd pdl dc 100u
 vxml pdl xl dc 0
 vzsl zl 0 dc 0.85 ac 1
 cadcl outl 0 2p
-xfvfl xl yl gl gml gml xl d4l ibiasl vdd 0 ccii_fvf
+xenl vdd enbl pdnl vdd 0 enable
+xfvfl xl yl gl gml gml xl d4l irefl enbl pdnl vdd 0 ccii_fvf
 xzoutl gml dl zl vcl 0 ccii_zout
-xboostl xl dl vcl ibstl vdd 0 boost_amp
-xbiasl ibiasl gl d4l zpl yl ibstl ibufl vdd 0 bias_mirrors
+xboostl xl dl vcl ibstl enbl vdd 0 boost_amp
+xbiasl ibiasl irefl gl d4l zpl yl ibstl ibufl enbl pdnl vdd 0 bias_mirrors
 vzpl zpl zl dc 0
-xbufl zl outl outl ibufl vdd 0 buffer
+xbufl zl outl outl ibufl enbl pdnl vdd 0 buffer
 
 * baseline on the same bench and bias
 xibiasb ibiasb 0 bench_ibias

@@ -13,7 +13,7 @@ xload zl vref 0 bench_load
 vref vref 0 dc 1
 vzm zl z dc 0
 cadc out 0 2p
-xdut vdd 0 ibias x y z out sawlume
+xdut vdd 0 ibias vdd x y z out sawlume
 
 xtwin twin 0 0 bench_load
 vtwin twin 0 dc 0.2
@@ -54,6 +54,23 @@ set devices = ( $devices xbuf.xm1.msky130_fd_pr__nfet_01v8_lvt xbuf.xm2.msky130_
 set devices = ( $devices xbuf.xm3.msky130_fd_pr__pfet_01v8_lvt xbuf.xm4.msky130_fd_pr__pfet_01v8_lvt )
 set devices = ( $devices xbuf.xm5.msky130_fd_pr__pfet_01v8_lvt xbuf.xm6.msky130_fd_pr__nfet_01v8 )
 set devices = ( $devices xbuf.xmb.msky130_fd_pr__nfet_01v8 xbuf.xmt.msky130_fd_pr__nfet_01v8 )
+* the power-down clamps and the enable cell
+set devices = ( $devices xcore.xfvf.xmxc.msky130_fd_pr__nfet_01v8 xcore.xfvf.xmxb.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices xcore.xfvf.xmxu1.msky130_fd_pr__pfet_01v8 xcore.xfvf.xmxu2.msky130_fd_pr__pfet_01v8 )
+set devices = ( $devices xcore.xfvf.xmxn.msky130_fd_pr__nfet_01v8 xcore.xfvf.xmxcap.msky130_fd_pr__pfet_01v8 )
+set devices = ( $devices xcore.xfvf.xmxp.msky130_fd_pr__pfet_01v8 xcore.xfvf.xmgc.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices xcore.xfvf.xmhc.msky130_fd_pr__pfet_01v8 xcore.xboost.xmoc.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices xcore.xboost.xmibc.msky130_fd_pr__nfet_01v8 xcore.xbias.xmen.msky130_fd_pr__nfet_01v8_lvt )
+set devices = ( $devices xcore.xbias.xmic.msky130_fd_pr__nfet_01v8 xcore.xbias.xmvp.msky130_fd_pr__pfet_01v8 )
+set devices = ( $devices xcore.xbias.xmvc.msky130_fd_pr__pfet_01v8 xcore.xen.xmpull1.msky130_fd_pr__nfet_01v8 xcore.xen.xmpull2.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices xcore.xen.xmsp1.msky130_fd_pr__pfet_01v8_lvt xcore.xen.xmsp2.msky130_fd_pr__pfet_01v8_lvt )
+set devices = ( $devices xcore.xen.xmsn2.msky130_fd_pr__nfet_01v8 xcore.xen.xmsn1.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices xcore.xen.xmspf.msky130_fd_pr__pfet_01v8 xcore.xen.xmsnf.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices xcore.xen.xmip1.msky130_fd_pr__pfet_01v8 xcore.xen.xmin1.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices xcore.xen.xmip2.msky130_fd_pr__pfet_01v8 xcore.xen.xmin2.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices xcore.xen.xmip3.msky130_fd_pr__pfet_01v8 xcore.xen.xmin3.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices xbuf.xmpn2.msky130_fd_pr__pfet_01v8 xbuf.xmoc.msky130_fd_pr__nfet_01v8 )
+set devices = ( $devices xbuf.xmibc.msky130_fd_pr__nfet_01v8 )
 
 * z at 0.85 v
 op

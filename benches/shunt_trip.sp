@@ -11,11 +11,12 @@ vd4 d4 0 dc 1.0
 vz z 0 dc 0.85
 vbst ibst 0 dc 0.7
 vbuf ibuf 0 dc 0.7
-xbias ibias g d4 z y ibst ibuf vdd 0 bias_mirrors
+xen vdd enb pdn vdd 0 enable
+xbias ibias iref g d4 z y ibst ibuf enb pdn vdd 0 bias_mirrors
 
 * the shunt's output reaches x through vxs, which reads its sink current
 vxs x xs dc 0
-xfvf x y g gm gm xs d4 ibias vdd 0 ccii_fvf
+xfvf x y g gm gm xs d4 iref enb pdn vdd 0 ccii_fvf
 
 .control
 option reltol=1e-5 abstol=1e-14

@@ -18,7 +18,7 @@ xload zl vref 0 bench_load
 vref vref 0 pwl(0 0 10u 1)
 vzm zl z dc 0
 cadc out 0 2p
-xdut vdd 0 ibias x y z out sawlume
+xdut vdd 0 ibias vdd x y z out sawlume
 
 * bias 5 us late
 ibias_late 0 ibias_late pwl(0 0 15u 0 15.1u {i_bias})
@@ -31,7 +31,7 @@ vxm_late pd_late x_late dc 0
 xload_late zl_late vref 0 bench_load
 vzm_late zl_late z_late dc 0
 cadc_late out_late 0 2p
-xlate vdd 0 ibias_late x_late y_late z_late out_late sawlume
+xlate vdd 0 ibias_late vdd x_late y_late z_late out_late sawlume
 
 .control
 option reltol=1e-5 abstol=1e-13

@@ -13,7 +13,7 @@ xload zl vref 0 bench_load
 vref vref 0 dc 1
 vzm zl z dc 0
 cadc out 0 2p
-xdut vdd 0 ibias x y z out sawlume
+xdut vdd 0 ibias vdd x y z out sawlume
 
 * bench switch from z to vss through 10 ohm, on from 2 to 5 us with 2 ns edges
 vshort short 0 pwl(0 0 2u 0 2.002u {vdd} 5u {vdd} 5.002u 0)

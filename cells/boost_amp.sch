@@ -120,37 +120,53 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 880 700 0 0 {name=CK W=30 L=30 MF=1 model=cap_
 C {devices/lab_pin.sym} 880 670 0 0 {name=l71 lab=CEILING}
 C {devices/lab_pin.sym} 880 730 0 0 {name=l72 lab=VDD}
 T {1.8 pf holds the mk gate to vdd through the kick} 820 825 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -200 -20 0 0 {name=p7 lab=ENB}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -400 0 0 {name=MOC L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 -430 0 1 {name=lMOCd lab=OUT}
+C {devices/lab_pin.sym} 80 -400 0 0 {name=lMOCg lab=ENB}
+C {devices/lab_pin.sym} 120 -370 0 1 {name=lMOCs lab=VSS}
+C {devices/lab_pin.sym} 120 -400 0 1 {name=lMOCb lab=VSS}
+T {vc to vss: mc off, output defined} 160 -450 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -400 0 0 {name=MIBC L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -430 0 1 {name=lMIBCd lab=IB}
+C {devices/lab_pin.sym} 380 -400 0 0 {name=lMIBCg lab=ENB}
+C {devices/lab_pin.sym} 420 -370 0 1 {name=lMIBCs lab=VSS}
+C {devices/lab_pin.sym} 420 -400 0 1 {name=lMIBCb lab=VSS}
+T {tail and ceiling sinks off} 460 -450 0 0 0.2 0.2 {}
 T {wire loads written by cells/wire_loads.py: 2 fF + 1 fF a terminal, + 10 fF on a port} 0 995 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 1075 0 0 {name=Cw_CEILING value=7f m=1 lvs_ignore=open}
 C {devices/lab_pin.sym} 0 1045 0 0 {name=pw_CEILING_p lab=CEILING}
 C {devices/lab_pin.sym} 0 1105 0 0 {name=pw_CEILING_m lab=VSS}
-C {devices/capa.sym} 100 1075 0 0 {name=Cw_F1 value=5f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 100 1045 0 0 {name=pw_F1_p lab=F1}
-C {devices/lab_pin.sym} 100 1105 0 0 {name=pw_F1_m lab=VSS}
-C {devices/capa.sym} 200 1075 0 0 {name=Cw_F2 value=5f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 200 1045 0 0 {name=pw_F2_p lab=F2}
-C {devices/lab_pin.sym} 200 1105 0 0 {name=pw_F2_m lab=VSS}
-C {devices/capa.sym} 300 1075 0 0 {name=Cw_IB value=16f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 300 1045 0 0 {name=pw_IB_p lab=IB}
-C {devices/lab_pin.sym} 300 1105 0 0 {name=pw_IB_m lab=VSS}
-C {devices/capa.sym} 400 1075 0 0 {name=Cw_INN value=13f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 400 1045 0 0 {name=pw_INN_p lab=INN}
-C {devices/lab_pin.sym} 400 1105 0 0 {name=pw_INN_m lab=VSS}
-C {devices/capa.sym} 500 1075 0 0 {name=Cw_INP value=13f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 500 1045 0 0 {name=pw_INP_p lab=INP}
-C {devices/lab_pin.sym} 500 1105 0 0 {name=pw_INP_m lab=VSS}
-C {devices/capa.sym} 600 1075 0 0 {name=Cw_NG value=6f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 600 1045 0 0 {name=pw_NG_p lab=NG}
-C {devices/lab_pin.sym} 600 1105 0 0 {name=pw_NG_m lab=VSS}
-C {devices/capa.sym} 700 1075 0 0 {name=Cw_OUT value=16f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 700 1045 0 0 {name=pw_OUT_p lab=OUT}
-C {devices/lab_pin.sym} 700 1105 0 0 {name=pw_OUT_m lab=VSS}
-C {devices/capa.sym} 800 1075 0 0 {name=Cw_TAIL value=5f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 800 1045 0 0 {name=pw_TAIL_p lab=TAIL}
-C {devices/lab_pin.sym} 800 1105 0 0 {name=pw_TAIL_m lab=VSS}
-C {devices/capa.sym} 900 1075 0 0 {name=Cw_VBP value=9f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 900 1045 0 0 {name=pw_VBP_p lab=VBP}
-C {devices/lab_pin.sym} 900 1105 0 0 {name=pw_VBP_m lab=VSS}
-C {devices/capa.sym} 1000 1075 0 0 {name=Cw_VCN value=7f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 1000 1045 0 0 {name=pw_VCN_p lab=VCN}
-C {devices/lab_pin.sym} 1000 1105 0 0 {name=pw_VCN_m lab=VSS}
+C {devices/capa.sym} 100 1075 0 0 {name=Cw_ENB value=14f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 100 1045 0 0 {name=pw_ENB_p lab=ENB}
+C {devices/lab_pin.sym} 100 1105 0 0 {name=pw_ENB_m lab=VSS}
+C {devices/capa.sym} 200 1075 0 0 {name=Cw_F1 value=5f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 200 1045 0 0 {name=pw_F1_p lab=F1}
+C {devices/lab_pin.sym} 200 1105 0 0 {name=pw_F1_m lab=VSS}
+C {devices/capa.sym} 300 1075 0 0 {name=Cw_F2 value=5f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 300 1045 0 0 {name=pw_F2_p lab=F2}
+C {devices/lab_pin.sym} 300 1105 0 0 {name=pw_F2_m lab=VSS}
+C {devices/capa.sym} 400 1075 0 0 {name=Cw_IB value=17f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 400 1045 0 0 {name=pw_IB_p lab=IB}
+C {devices/lab_pin.sym} 400 1105 0 0 {name=pw_IB_m lab=VSS}
+C {devices/capa.sym} 500 1075 0 0 {name=Cw_INN value=13f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 500 1045 0 0 {name=pw_INN_p lab=INN}
+C {devices/lab_pin.sym} 500 1105 0 0 {name=pw_INN_m lab=VSS}
+C {devices/capa.sym} 600 1075 0 0 {name=Cw_INP value=13f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 600 1045 0 0 {name=pw_INP_p lab=INP}
+C {devices/lab_pin.sym} 600 1105 0 0 {name=pw_INP_m lab=VSS}
+C {devices/capa.sym} 700 1075 0 0 {name=Cw_NG value=6f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 700 1045 0 0 {name=pw_NG_p lab=NG}
+C {devices/lab_pin.sym} 700 1105 0 0 {name=pw_NG_m lab=VSS}
+C {devices/capa.sym} 800 1075 0 0 {name=Cw_OUT value=17f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 800 1045 0 0 {name=pw_OUT_p lab=OUT}
+C {devices/lab_pin.sym} 800 1105 0 0 {name=pw_OUT_m lab=VSS}
+C {devices/capa.sym} 900 1075 0 0 {name=Cw_TAIL value=5f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 900 1045 0 0 {name=pw_TAIL_p lab=TAIL}
+C {devices/lab_pin.sym} 900 1105 0 0 {name=pw_TAIL_m lab=VSS}
+C {devices/capa.sym} 1000 1075 0 0 {name=Cw_VBP value=9f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 1000 1045 0 0 {name=pw_VBP_p lab=VBP}
+C {devices/lab_pin.sym} 1000 1105 0 0 {name=pw_VBP_m lab=VSS}
+C {devices/capa.sym} 1100 1075 0 0 {name=Cw_VCN value=7f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 1100 1045 0 0 {name=pw_VCN_p lab=VCN}
+C {devices/lab_pin.sym} 1100 1105 0 0 {name=pw_VCN_m lab=VSS}

@@ -67,28 +67,54 @@ C {devices/iopin.sym} -200 -220 0 0 {name=p3 lab=OUT}
 C {devices/iopin.sym} -200 -180 0 0 {name=p4 lab=IB}
 C {devices/iopin.sym} -200 -140 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -200 -100 0 0 {name=p6 lab=VSS}
+C {devices/iopin.sym} -200 -60 0 0 {name=p7 lab=ENB}
+C {devices/iopin.sym} -200 -20 0 0 {name=p8 lab=PDN}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -500 0 0 {name=MPN2 L=0.5 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 -530 0 1 {name=lMPN2d lab=VDD}
+C {devices/lab_pin.sym} 80 -500 0 0 {name=lMPN2g lab=PDN}
+C {devices/lab_pin.sym} 120 -470 0 1 {name=lMPN2s lab=N2}
+C {devices/lab_pin.sym} 120 -500 0 1 {name=lMPN2b lab=VDD}
+T {n2 to vdd: m5 cannot turn on against the out clamp} 160 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -500 0 0 {name=MOC L=0.5 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -530 0 1 {name=lMOCd lab=OUT}
+C {devices/lab_pin.sym} 380 -500 0 0 {name=lMOCg lab=ENB}
+C {devices/lab_pin.sym} 420 -470 0 1 {name=lMOCs lab=VSS}
+C {devices/lab_pin.sym} 420 -500 0 1 {name=lMOCb lab=VSS}
+T {out reads zero in power-down} 460 -550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -500 0 0 {name=MIBC L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 -530 0 1 {name=lMIBCd lab=IB}
+C {devices/lab_pin.sym} 680 -500 0 0 {name=lMIBCg lab=ENB}
+C {devices/lab_pin.sym} 720 -470 0 1 {name=lMIBCs lab=VSS}
+C {devices/lab_pin.sym} 720 -500 0 1 {name=lMIBCb lab=VSS}
+T {tail and m6 off} 760 -550 0 0 0.2 0.2 {}
 T {wire loads written by cells/wire_loads.py: 2 fF + 1 fF a terminal, + 10 fF on a port} 0 300 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 380 0 0 {name=Cw_FB value=13f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 0 350 0 0 {name=pw_FB_p lab=FB}
-C {devices/lab_pin.sym} 0 410 0 0 {name=pw_FB_m lab=VSS}
-C {devices/capa.sym} 100 380 0 0 {name=Cw_IB value=16f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 100 350 0 0 {name=pw_IB_p lab=IB}
-C {devices/lab_pin.sym} 100 410 0 0 {name=pw_IB_m lab=VSS}
-C {devices/capa.sym} 200 380 0 0 {name=Cw_IN value=13f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 200 350 0 0 {name=pw_IN_p lab=IN}
-C {devices/lab_pin.sym} 200 410 0 0 {name=pw_IN_m lab=VSS}
-C {devices/capa.sym} 300 380 0 0 {name=Cw_N1 value=6f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 300 350 0 0 {name=pw_N1_p lab=N1}
-C {devices/lab_pin.sym} 300 410 0 0 {name=pw_N1_m lab=VSS}
-C {devices/capa.sym} 400 380 0 0 {name=Cw_N2 value=6f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 400 350 0 0 {name=pw_N2_p lab=N2}
-C {devices/lab_pin.sym} 400 410 0 0 {name=pw_N2_m lab=VSS}
-C {devices/capa.sym} 500 380 0 0 {name=Cw_NZ value=4f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 500 350 0 0 {name=pw_NZ_p lab=NZ}
-C {devices/lab_pin.sym} 500 410 0 0 {name=pw_NZ_m lab=VSS}
-C {devices/capa.sym} 600 380 0 0 {name=Cw_OUT value=15f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 600 350 0 0 {name=pw_OUT_p lab=OUT}
-C {devices/lab_pin.sym} 600 410 0 0 {name=pw_OUT_m lab=VSS}
-C {devices/capa.sym} 700 380 0 0 {name=Cw_TAIL value=5f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 700 350 0 0 {name=pw_TAIL_p lab=TAIL}
-C {devices/lab_pin.sym} 700 410 0 0 {name=pw_TAIL_m lab=VSS}
+C {devices/capa.sym} 0 380 0 0 {name=Cw_ENB value=14f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 0 350 0 0 {name=pw_ENB_p lab=ENB}
+C {devices/lab_pin.sym} 0 410 0 0 {name=pw_ENB_m lab=VSS}
+C {devices/capa.sym} 100 380 0 0 {name=Cw_FB value=13f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 100 350 0 0 {name=pw_FB_p lab=FB}
+C {devices/lab_pin.sym} 100 410 0 0 {name=pw_FB_m lab=VSS}
+C {devices/capa.sym} 200 380 0 0 {name=Cw_IB value=17f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 200 350 0 0 {name=pw_IB_p lab=IB}
+C {devices/lab_pin.sym} 200 410 0 0 {name=pw_IB_m lab=VSS}
+C {devices/capa.sym} 300 380 0 0 {name=Cw_IN value=13f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 300 350 0 0 {name=pw_IN_p lab=IN}
+C {devices/lab_pin.sym} 300 410 0 0 {name=pw_IN_m lab=VSS}
+C {devices/capa.sym} 400 380 0 0 {name=Cw_N1 value=6f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 400 350 0 0 {name=pw_N1_p lab=N1}
+C {devices/lab_pin.sym} 400 410 0 0 {name=pw_N1_m lab=VSS}
+C {devices/capa.sym} 500 380 0 0 {name=Cw_N2 value=7f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 500 350 0 0 {name=pw_N2_p lab=N2}
+C {devices/lab_pin.sym} 500 410 0 0 {name=pw_N2_m lab=VSS}
+C {devices/capa.sym} 600 380 0 0 {name=Cw_NZ value=4f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 600 350 0 0 {name=pw_NZ_p lab=NZ}
+C {devices/lab_pin.sym} 600 410 0 0 {name=pw_NZ_m lab=VSS}
+C {devices/capa.sym} 700 380 0 0 {name=Cw_OUT value=16f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 700 350 0 0 {name=pw_OUT_p lab=OUT}
+C {devices/lab_pin.sym} 700 410 0 0 {name=pw_OUT_m lab=VSS}
+C {devices/capa.sym} 800 380 0 0 {name=Cw_PDN value=13f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 800 350 0 0 {name=pw_PDN_p lab=PDN}
+C {devices/lab_pin.sym} 800 410 0 0 {name=pw_PDN_m lab=VSS}
+C {devices/capa.sym} 900 380 0 0 {name=Cw_TAIL value=5f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 900 350 0 0 {name=pw_TAIL_p lab=TAIL}
+C {devices/lab_pin.sym} 900 410 0 0 {name=pw_TAIL_m lab=VSS}

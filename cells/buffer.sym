@@ -7,27 +7,33 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -60 60 -60 {}
-L 4 60 -60 60 60 {}
-L 4 60 60 -60 60 {}
-L 4 -60 60 -60 -60 {}
-L 4 -80 -40 -60 -40 {}
-L 4 -80 -20 -60 -20 {}
-L 4 60 0 80 0 {}
-L 4 -80 40 -60 40 {}
-L 4 0 -80 0 -60 {}
-L 4 0 60 0 80 {}
-B 5 -82.5 -42.5 -77.5 -37.5 {name=IN dir=inout}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=FB dir=inout}
-B 5 77.5 -2.5 82.5 2.5 {name=OUT dir=inout}
-B 5 -82.5 37.5 -77.5 42.5 {name=IB dir=inout}
-B 5 -2.5 -82.5 2.5 -77.5 {name=VDD dir=inout}
-B 5 -2.5 77.5 2.5 82.5 {name=VSS dir=inout}
-T {IN} -55 -45 0 0 0.2 0.2 {}
-T {FB} -55 -25 0 0 0.2 0.2 {}
-T {OUT} 55 -5 0 1 0.2 0.2 {}
-T {IB} -55 35 0 0 0.2 0.2 {}
-T {VDD} 5 -55 0 0 0.2 0.2 {}
-T {VSS} 5 40 0 0 0.2 0.2 {}
-T {@symname} 0 -95 0 0 0.25 0.25 {}
-T {@name} 0 85 0 0 0.25 0.25 {}
+L 4 -80 -60 80 -60 {}
+L 4 80 -60 80 60 {}
+L 4 80 60 -80 60 {}
+L 4 -80 60 -80 -60 {}
+L 4 -100 -40 -80 -40 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=IN dir=inout}
+T {IN} -75 -46 0 0 0.2 0.2 {}
+L 4 -100 -20 -80 -20 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=FB dir=inout}
+T {FB} -75 -26 0 0 0.2 0.2 {}
+L 4 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=OUT dir=inout}
+T {OUT} -75 -6 0 0 0.2 0.2 {}
+L 4 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=IB dir=inout}
+T {IB} -75 14 0 0 0.2 0.2 {}
+L 4 100 -40 80 -40 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=ENB dir=inout}
+T {ENB} 75 -46 0 1 0.2 0.2 {}
+L 4 100 -20 80 -20 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=PDN dir=inout}
+T {PDN} 75 -26 0 1 0.2 0.2 {}
+L 4 100 0 80 0 {}
+B 5 97.5 -2.5 102.5 2.5 {name=VDD dir=inout}
+T {VDD} 75 -6 0 1 0.2 0.2 {}
+L 4 100 20 80 20 {}
+B 5 97.5 17.5 102.5 22.5 {name=VSS dir=inout}
+T {VSS} 75 14 0 1 0.2 0.2 {}
+T {@symname} -80 -80 0 0 0.25 0.25 {}
+T {@name} -80 65 0 0 0.25 0.25 {}

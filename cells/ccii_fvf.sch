@@ -120,43 +120,110 @@ C {devices/lab_pin.sym} 1600 -130 0 1 {name=lRHp lab=SHUNT_GATE}
 C {devices/lab_pin.sym} 1600 -70 0 1 {name=lRHm lab=VSS}
 C {devices/lab_pin.sym} 1580 -100 0 0 {name=lRHb lab=VSS}
 T {50 kohm: keeps the sink gate pole high at small currents; holds the gate low without ibias} 1640 -150 0 0 0.2 0.2 {}
-T {wire loads written by cells/wire_loads.py: 2 fF + 1 fF a terminal, + 10 fF on a port} 0 400 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 480 0 0 {name=Cw_D4 value=17f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 0 450 0 0 {name=pw_D4_p lab=D4}
-C {devices/lab_pin.sym} 0 510 0 0 {name=pw_D4_m lab=VSS}
-C {devices/capa.sym} 100 480 0 0 {name=Cw_G value=15f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 100 450 0 0 {name=pw_G_p lab=G}
-C {devices/lab_pin.sym} 100 510 0 0 {name=pw_G_m lab=VSS}
-C {devices/capa.sym} 200 480 0 0 {name=Cw_GM value=16f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 200 450 0 0 {name=pw_GM_p lab=GM}
-C {devices/lab_pin.sym} 200 510 0 0 {name=pw_GM_m lab=VSS}
-C {devices/capa.sym} 300 480 0 0 {name=Cw_GS value=13f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 300 450 0 0 {name=pw_GS_p lab=GS}
-C {devices/lab_pin.sym} 300 510 0 0 {name=pw_GS_m lab=VSS}
-C {devices/capa.sym} 400 480 0 0 {name=Cw_IBIAS value=13f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 400 450 0 0 {name=pw_IBIAS_p lab=IBIAS}
-C {devices/lab_pin.sym} 400 510 0 0 {name=pw_IBIAS_m lab=VSS}
-C {devices/capa.sym} 500 480 0 0 {name=Cw_RC value=4f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 500 450 0 0 {name=pw_RC_p lab=RC}
-C {devices/lab_pin.sym} 500 510 0 0 {name=pw_RC_m lab=VSS}
-C {devices/capa.sym} 600 480 0 0 {name=Cw_SHUNT_BIAS value=6f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 600 450 0 0 {name=pw_SHUNT_BIAS_p lab=SHUNT_BIAS}
-C {devices/lab_pin.sym} 600 510 0 0 {name=pw_SHUNT_BIAS_m lab=VSS}
-C {devices/capa.sym} 700 480 0 0 {name=Cw_SHUNT_GATE value=8f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 700 450 0 0 {name=pw_SHUNT_GATE_p lab=SHUNT_GATE}
-C {devices/lab_pin.sym} 700 510 0 0 {name=pw_SHUNT_GATE_m lab=VSS}
-C {devices/capa.sym} 800 480 0 0 {name=Cw_SHUNT_PULL value=6f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 800 450 0 0 {name=pw_SHUNT_PULL_p lab=SHUNT_PULL}
-C {devices/lab_pin.sym} 800 510 0 0 {name=pw_SHUNT_PULL_m lab=VSS}
-C {devices/capa.sym} 900 480 0 0 {name=Cw_SHUNT_TAIL value=5f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 900 450 0 0 {name=pw_SHUNT_TAIL_p lab=SHUNT_TAIL}
-C {devices/lab_pin.sym} 900 510 0 0 {name=pw_SHUNT_TAIL_m lab=VSS}
-C {devices/capa.sym} 1000 480 0 0 {name=Cw_X value=16f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 1000 450 0 0 {name=pw_X_p lab=X}
-C {devices/lab_pin.sym} 1000 510 0 0 {name=pw_X_m lab=VSS}
-C {devices/capa.sym} 1100 480 0 0 {name=Cw_XS value=13f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 1100 450 0 0 {name=pw_XS_p lab=XS}
-C {devices/lab_pin.sym} 1100 510 0 0 {name=pw_XS_m lab=VSS}
-C {devices/capa.sym} 1200 480 0 0 {name=Cw_Y value=14f m=1 lvs_ignore=open}
-C {devices/lab_pin.sym} 1200 450 0 0 {name=pw_Y_p lab=Y}
-C {devices/lab_pin.sym} 1200 510 0 0 {name=pw_Y_m lab=VSS}
+C {devices/iopin.sym} -300 200 0 0 {name=p11 lab=ENB}
+C {devices/iopin.sym} -300 240 0 0 {name=p12 lab=PDN}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -700 0 0 {name=MXC L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 -730 0 1 {name=lMXCd lab=X}
+C {devices/lab_pin.sym} 80 -700 0 0 {name=lMXCg lab=ENB}
+C {devices/lab_pin.sym} 120 -670 0 1 {name=lMXCs lab=VSS}
+C {devices/lab_pin.sym} 120 -700 0 1 {name=lMXCb lab=VSS}
+T {x clamp on enb, ahead of g: holds x under 0.1 v with 530 ua at ss} 160 -750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -700 0 0 {name=MXB L=0.15 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -730 0 1 {name=lMXBd lab=X}
+C {devices/lab_pin.sym} 380 -700 0 0 {name=lMXBg lab=XHOLD}
+C {devices/lab_pin.sym} 420 -670 0 1 {name=lMXBs lab=VSS}
+C {devices/lab_pin.sym} 420 -700 0 1 {name=lMXBb lab=VSS}
+T {x held while the bias is absent, and let go gradually to the x shunt} 460 -750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -700 0 0 {name=MXU1 L=15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 -730 0 1 {name=lMXU1d lab=VDD}
+C {devices/lab_pin.sym} 680 -700 0 0 {name=lMXU1g lab=VSS}
+C {devices/lab_pin.sym} 720 -670 0 1 {name=lMXU1s lab=XPULL}
+C {devices/lab_pin.sym} 720 -700 0 1 {name=lMXU1b lab=VDD}
+T {weak pull-up, 0.4 to 0.6 ua: xhold stays high while ibias is absent} 760 -750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 -700 0 0 {name=MXU2 L=15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1020 -730 0 1 {name=lMXU2d lab=XPULL}
+C {devices/lab_pin.sym} 980 -700 0 0 {name=lMXU2g lab=VSS}
+C {devices/lab_pin.sym} 1020 -670 0 1 {name=lMXU2s lab=XHOLD}
+C {devices/lab_pin.sym} 1020 -700 0 1 {name=lMXU2b lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -700 0 0 {name=MXN L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1320 -730 0 1 {name=lMXNd lab=XHOLD}
+C {devices/lab_pin.sym} 1280 -700 0 0 {name=lMXNg lab=IBIAS}
+C {devices/lab_pin.sym} 1320 -670 0 1 {name=lMXNs lab=VSS}
+C {devices/lab_pin.sym} 1320 -700 0 1 {name=lMXNb lab=VSS}
+T {1.25 ua from the reference takes xhold down once the bias flows} 1360 -750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -700 0 0 {name=MXCAP L=10 W=10 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1620 -730 0 1 {name=lMXCAPd lab=VDD}
+C {devices/lab_pin.sym} 1580 -700 0 0 {name=lMXCAPg lab=XHOLD}
+C {devices/lab_pin.sym} 1620 -670 0 1 {name=lMXCAPs lab=VDD}
+C {devices/lab_pin.sym} 1620 -700 0 1 {name=lMXCAPb lab=VDD}
+T {about 0.85 pf: the hold lets go over about 1 us, after the shunt's tail is up} 1660 -750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -700 0 0 {name=MXP L=0.15 W=6 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1920 -730 0 1 {name=lMXPd lab=VDD}
+C {devices/lab_pin.sym} 1880 -700 0 0 {name=lMXPg lab=PDN}
+C {devices/lab_pin.sym} 1920 -670 0 1 {name=lMXPs lab=XHOLD}
+C {devices/lab_pin.sym} 1920 -700 0 1 {name=lMXPb lab=VDD}
+T {w 6: xhold reaches vdd within an en runt of a few ns, so mxb is never left half on} 1960 -750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -1000 0 0 {name=MGC L=0.5 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 120 -1030 0 1 {name=lMGCd lab=G}
+C {devices/lab_pin.sym} 80 -1000 0 0 {name=lMGCg lab=ENB}
+C {devices/lab_pin.sym} 120 -970 0 1 {name=lMGCs lab=VSS}
+C {devices/lab_pin.sym} 120 -1000 0 1 {name=lMGCb lab=VSS}
+T {g clamp, weak: x is clamped before ms turns off} 160 -1050 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -1000 0 0 {name=MHC L=0.5 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -1030 0 1 {name=lMHCd lab=VDD}
+C {devices/lab_pin.sym} 380 -1000 0 0 {name=lMHCg lab=PDN}
+C {devices/lab_pin.sym} 420 -970 0 1 {name=lMHCs lab=SHUNT_BIAS}
+C {devices/lab_pin.sym} 420 -1000 0 1 {name=lMHCb lab=VDD}
+T {shunt tail off in power-down} 460 -1050 0 0 0.2 0.2 {}
+T {wire loads written by cells/wire_loads.py: 2 fF + 1 fF a terminal, + 10 fF on a port} 0 410 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 490 0 0 {name=Cw_D4 value=17f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 0 460 0 0 {name=pw_D4_p lab=D4}
+C {devices/lab_pin.sym} 0 520 0 0 {name=pw_D4_m lab=VSS}
+C {devices/capa.sym} 100 490 0 0 {name=Cw_ENB value=14f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 100 460 0 0 {name=pw_ENB_p lab=ENB}
+C {devices/lab_pin.sym} 100 520 0 0 {name=pw_ENB_m lab=VSS}
+C {devices/capa.sym} 200 490 0 0 {name=Cw_G value=16f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 200 460 0 0 {name=pw_G_p lab=G}
+C {devices/lab_pin.sym} 200 520 0 0 {name=pw_G_m lab=VSS}
+C {devices/capa.sym} 300 490 0 0 {name=Cw_GM value=16f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 300 460 0 0 {name=pw_GM_p lab=GM}
+C {devices/lab_pin.sym} 300 520 0 0 {name=pw_GM_m lab=VSS}
+C {devices/capa.sym} 400 490 0 0 {name=Cw_GS value=13f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 400 460 0 0 {name=pw_GS_p lab=GS}
+C {devices/lab_pin.sym} 400 520 0 0 {name=pw_GS_m lab=VSS}
+C {devices/capa.sym} 500 490 0 0 {name=Cw_IBIAS value=14f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 500 460 0 0 {name=pw_IBIAS_p lab=IBIAS}
+C {devices/lab_pin.sym} 500 520 0 0 {name=pw_IBIAS_m lab=VSS}
+C {devices/capa.sym} 600 490 0 0 {name=Cw_PDN value=14f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 600 460 0 0 {name=pw_PDN_p lab=PDN}
+C {devices/lab_pin.sym} 600 520 0 0 {name=pw_PDN_m lab=VSS}
+C {devices/capa.sym} 700 490 0 0 {name=Cw_RC value=4f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 700 460 0 0 {name=pw_RC_p lab=RC}
+C {devices/lab_pin.sym} 700 520 0 0 {name=pw_RC_m lab=VSS}
+C {devices/capa.sym} 800 490 0 0 {name=Cw_SHUNT_BIAS value=7f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 800 460 0 0 {name=pw_SHUNT_BIAS_p lab=SHUNT_BIAS}
+C {devices/lab_pin.sym} 800 520 0 0 {name=pw_SHUNT_BIAS_m lab=VSS}
+C {devices/capa.sym} 900 490 0 0 {name=Cw_SHUNT_GATE value=8f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 900 460 0 0 {name=pw_SHUNT_GATE_p lab=SHUNT_GATE}
+C {devices/lab_pin.sym} 900 520 0 0 {name=pw_SHUNT_GATE_m lab=VSS}
+C {devices/capa.sym} 1000 490 0 0 {name=Cw_SHUNT_PULL value=6f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 1000 460 0 0 {name=pw_SHUNT_PULL_p lab=SHUNT_PULL}
+C {devices/lab_pin.sym} 1000 520 0 0 {name=pw_SHUNT_PULL_m lab=VSS}
+C {devices/capa.sym} 1100 490 0 0 {name=Cw_SHUNT_TAIL value=5f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 1100 460 0 0 {name=pw_SHUNT_TAIL_p lab=SHUNT_TAIL}
+C {devices/lab_pin.sym} 1100 520 0 0 {name=pw_SHUNT_TAIL_m lab=VSS}
+C {devices/capa.sym} 1200 490 0 0 {name=Cw_X value=18f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 1200 460 0 0 {name=pw_X_p lab=X}
+C {devices/lab_pin.sym} 1200 520 0 0 {name=pw_X_m lab=VSS}
+C {devices/capa.sym} 1300 490 0 0 {name=Cw_XHOLD value=7f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 1300 460 0 0 {name=pw_XHOLD_p lab=XHOLD}
+C {devices/lab_pin.sym} 1300 520 0 0 {name=pw_XHOLD_m lab=VSS}
+C {devices/capa.sym} 1400 490 0 0 {name=Cw_XPULL value=4f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 1400 460 0 0 {name=pw_XPULL_p lab=XPULL}
+C {devices/lab_pin.sym} 1400 520 0 0 {name=pw_XPULL_m lab=VSS}
+C {devices/capa.sym} 1500 490 0 0 {name=Cw_XS value=13f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 1500 460 0 0 {name=pw_XS_p lab=XS}
+C {devices/lab_pin.sym} 1500 520 0 0 {name=pw_XS_m lab=VSS}
+C {devices/capa.sym} 1600 490 0 0 {name=Cw_Y value=14f m=1 lvs_ignore=open}
+C {devices/lab_pin.sym} 1600 460 0 0 {name=pw_Y_p lab=Y}
+C {devices/lab_pin.sym} 1600 520 0 0 {name=pw_Y_m lab=VSS}

@@ -1,6 +1,6 @@
 * ccii_fvf -- generated from cells/ccii_fvf.sch by make netlists, do not edit
-.subckt ccii_fvf X Y G GS GM XS D4 IBIAS VDD VSS
-*.PININFO X:B Y:B G:B GS:B GM:B XS:B D4:B VSS:B VDD:B IBIAS:B
+.subckt ccii_fvf X Y G GS GM XS D4 IBIAS ENB PDN VDD VSS
+*.PININFO X:B Y:B G:B GS:B GM:B XS:B D4:B VSS:B VDD:B IBIAS:B ENB:B PDN:B
 XMN4 D4 D4 Y VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=240 nf=24 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
 + ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XM1 G D4 X VSS sky130_fd_pr__nfet_01v8_lvt L=1 W=160 nf=16 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
@@ -33,17 +33,39 @@ XMHM SHUNT_GATE SHUNT_GATE VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad='i
 XMHS XS SHUNT_GATE VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=20 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 XRH VSS SHUNT_GATE VSS sky130_fd_pr__res_high_po W=0.35 L=48 mult=1 m=1
+XMXC X ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMXB X XHOLD VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMXU1 XPULL VSS VDD VDD sky130_fd_pr__pfet_01v8 L=15 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMXU2 XHOLD VSS XPULL VDD sky130_fd_pr__pfet_01v8 L=15 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMXN XHOLD IBIAS VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMXCAP VDD XHOLD VDD VDD sky130_fd_pr__pfet_01v8 L=10 W=10 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMXP XHOLD PDN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMGC G ENB VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=1 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMHC SHUNT_BIAS PDN VDD VDD sky130_fd_pr__pfet_01v8 L=0.5 W=0.42 nf=1 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
 Cw_D4 D4 VSS 17f m=1
-Cw_G G VSS 15f m=1
+Cw_ENB ENB VSS 14f m=1
+Cw_G G VSS 16f m=1
 Cw_GM GM VSS 16f m=1
 Cw_GS GS VSS 13f m=1
-Cw_IBIAS IBIAS VSS 13f m=1
+Cw_IBIAS IBIAS VSS 14f m=1
+Cw_PDN PDN VSS 14f m=1
 Cw_RC RC VSS 4f m=1
-Cw_SHUNT_BIAS SHUNT_BIAS VSS 6f m=1
+Cw_SHUNT_BIAS SHUNT_BIAS VSS 7f m=1
 Cw_SHUNT_GATE SHUNT_GATE VSS 8f m=1
 Cw_SHUNT_PULL SHUNT_PULL VSS 6f m=1
 Cw_SHUNT_TAIL SHUNT_TAIL VSS 5f m=1
-Cw_X X VSS 16f m=1
+Cw_X X VSS 18f m=1
+Cw_XHOLD XHOLD VSS 7f m=1
+Cw_XPULL XPULL VSS 4f m=1
 Cw_XS XS VSS 13f m=1
 Cw_Y Y VSS 14f m=1
 .ends

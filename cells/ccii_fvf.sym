@@ -7,39 +7,45 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -80 -60 80 -60 {}
-L 4 80 -60 80 60 {}
-L 4 80 60 -80 60 {}
-L 4 -80 60 -80 -60 {}
+L 4 -80 -80 80 -80 {}
+L 4 80 -80 80 80 {}
+L 4 80 80 -80 80 {}
+L 4 -80 80 -80 -80 {}
+L 4 -100 -60 -80 -60 {}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=X dir=inout}
+T {X} -75 -66 0 0 0.2 0.2 {}
 L 4 -100 -40 -80 -40 {}
+B 5 -102.5 -42.5 -97.5 -37.5 {name=Y dir=inout}
+T {Y} -75 -46 0 0 0.2 0.2 {}
 L 4 -100 -20 -80 -20 {}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=G dir=inout}
+T {G} -75 -26 0 0 0.2 0.2 {}
 L 4 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=GS dir=inout}
+T {GS} -75 -6 0 0 0.2 0.2 {}
 L 4 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=GM dir=inout}
+T {GM} -75 14 0 0 0.2 0.2 {}
 L 4 -100 40 -80 40 {}
-L 4 100 -40 80 -40 {}
-L 4 100 -20 80 -20 {}
-L 4 100 0 80 0 {}
-L 4 100 20 80 20 {}
-L 4 100 40 80 40 {}
-B 5 -102.5 -42.5 -97.5 -37.5 {name=X dir=inout}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=Y dir=inout}
-B 5 97.5 -42.5 102.5 -37.5 {name=G dir=inout}
-B 5 97.5 -22.5 102.5 -17.5 {name=GS dir=inout}
-B 5 97.5 37.5 102.5 42.5 {name=GM dir=inout}
 B 5 -102.5 37.5 -97.5 42.5 {name=XS dir=inout}
-B 5 -102.5 -2.5 -97.5 2.5 {name=D4 dir=inout}
-B 5 97.5 17.5 102.5 22.5 {name=IBIAS dir=inout}
-B 5 97.5 -2.5 102.5 2.5 {name=VDD dir=inout}
-B 5 -102.5 17.5 -97.5 22.5 {name=VSS dir=inout}
-T {X} -75 -46 0 0 0.2 0.2 {}
-T {Y} -75 -26 0 0 0.2 0.2 {}
-T {G} 75 -46 0 1 0.2 0.2 {}
-T {GS} 75 -26 0 1 0.2 0.2 {}
-T {D4} -75 -6 0 0 0.2 0.2 {}
-T {VSS} -75 14 0 0 0.2 0.2 {}
 T {XS} -75 34 0 0 0.2 0.2 {}
-T {VDD} 75 -6 0 1 0.2 0.2 {}
-T {IBIAS} 75 14 0 1 0.2 0.2 {}
-T {GM} 75 34 0 1 0.2 0.2 {}
-T {@symname} 0 -80 0 0 0.25 0.25 {}
-T {@name} 0 65 0 0 0.25 0.25 {}
+L 4 100 -60 80 -60 {}
+B 5 97.5 -62.5 102.5 -57.5 {name=D4 dir=inout}
+T {D4} 75 -66 0 1 0.2 0.2 {}
+L 4 100 -40 80 -40 {}
+B 5 97.5 -42.5 102.5 -37.5 {name=IBIAS dir=inout}
+T {IBIAS} 75 -46 0 1 0.2 0.2 {}
+L 4 100 -20 80 -20 {}
+B 5 97.5 -22.5 102.5 -17.5 {name=ENB dir=inout}
+T {ENB} 75 -26 0 1 0.2 0.2 {}
+L 4 100 0 80 0 {}
+B 5 97.5 -2.5 102.5 2.5 {name=PDN dir=inout}
+T {PDN} 75 -6 0 1 0.2 0.2 {}
+L 4 100 20 80 20 {}
+B 5 97.5 17.5 102.5 22.5 {name=VDD dir=inout}
+T {VDD} 75 14 0 1 0.2 0.2 {}
+L 4 100 40 80 40 {}
+B 5 97.5 37.5 102.5 42.5 {name=VSS dir=inout}
+T {VSS} 75 34 0 1 0.2 0.2 {}
+T {@symname} -80 -100 0 0 0.25 0.25 {}
+T {@name} -80 85 0 0 0.25 0.25 {}

@@ -7,7 +7,7 @@ set devices {
     M1B  nfet_01v8_lvt  10   1     8   2  GM          D4          X           VSS
     MN4  nfet_01v8_lvt  10   1     24  4  D4          D4          Y           VSS
     MC   nfet_01v8_lvt  10   0.5   20  1  Z           VC          D           VSS
-    MHB  nfet_01v8      3.2  4     1   1  SHUNT_BIAS  IBIAS       VSS         VSS
+    MHB  nfet_01v8      3.2  4     1   1  SHUNT_BIAS  IREF        VSS         VSS
     MHQ  nfet_01v8_lvt  8    0.5   2   1  SHUNT_PULL  SHUNT_PULL  VSS         VSS
     MHP  nfet_01v8_lvt  13   0.5   2   1  SHUNT_GATE  SHUNT_PULL  VSS         VSS
     MHM  nfet_01v8      2    0.15  1   1  SHUNT_GATE  SHUNT_GATE  VSS         VSS
@@ -33,14 +33,14 @@ set devices {
     MB2  nfet_01v8      4    2     1   1  CEILING     IBST        VSS         VSS
     MR   pfet_01v8_lvt  2    0.5   1   1  CEILING     CEILING     VDD         VDD
     MK   pfet_01v8_lvt  10   0.5   32  4  VSS         CEILING     VC          VDD
-    MNR  nfet_01v8      4    4     4   1  NR          IBIAS       VSS         VSS
-    MNRC nfet_01v8_lvt  5    1     12  1  IBIAS       IBIAS       NR          VSS
-    MNY  nfet_01v8      4    4     4   1  NY          IBIAS       VSS         VSS
-    MNYC nfet_01v8_lvt  5    1     12  1  Y           IBIAS       NY          VSS
-    MNP  nfet_01v8      4    4     2   1  NP          IBIAS       VSS         VSS
-    MNPC nfet_01v8_lvt  5    1     6   1  VBP         IBIAS       NP          VSS
-    MNC  nfet_01v8      4    4     1   1  NC          IBIAS       VSS         VSS
-    MNCC nfet_01v8_lvt  5    1     3   1  VBC         IBIAS       NC          VSS
+    MNR  nfet_01v8      4    4     4   1  NR          IREF        VSS         VSS
+    MNRC nfet_01v8_lvt  5    1     12  1  IREF        IREF        NR          VSS
+    MNY  nfet_01v8      4    4     4   1  NY          IREF        VSS         VSS
+    MNYC nfet_01v8_lvt  5    1     12  1  Y           IREF        NY          VSS
+    MNP  nfet_01v8      4    4     2   1  NP          IREF        VSS         VSS
+    MNPC nfet_01v8_lvt  5    1     6   1  VBP         IREF        NP          VSS
+    MNC  nfet_01v8      4    4     1   1  NC          IREF        VSS         VSS
+    MNCC nfet_01v8_lvt  5    1     3   1  VBC         IREF        NC          VSS
     MPR  pfet_01v8      9    6     8   1  PR          VBP         VDD         VDD
     MCR  pfet_01v8_lvt  10   3     12  1  VBP         VBC         PR          VDD
     MPF  pfet_01v8      9    6     16  4  PF          VBP         VDD         VDD
@@ -54,6 +54,35 @@ set devices {
     MPU  pfet_01v8      9    6     8   1  PU          VBP         VDD         VDD
     MCU  pfet_01v8_lvt  10   3     12  1  IBUF        VBC         PU          VDD
     MCB  pfet_01v8_lvt  5    4     4   1  VB1         VB1         VDD         VDD
+    MEN  nfet_01v8_lvt  5    0.5   2   1  IBIAS       PDN         IREF        VSS
+    MIC  nfet_01v8      1    0.5   1   1  IREF        ENB         VSS         VSS
+    MVP  pfet_01v8      1    0.5   1   1  VBP         PDN         VDD         VDD
+    MVC  pfet_01v8      1    0.5   1   1  VBC         PDN         VDD         VDD
+    MXC  nfet_01v8      5    0.15  1   1  X           ENB         VSS         VSS
+    MXB  nfet_01v8      5    0.15  1   1  X           XHOLD       VSS         VSS
+    MXU1 pfet_01v8      0.42 15    1   1  XPULL       VSS         VDD         VDD
+    MXU2 pfet_01v8      0.42 15    1   1  XHOLD       VSS         XPULL       VDD
+    MXN  nfet_01v8      1    4     1   1  XHOLD       IREF        VSS         VSS
+    MXCAP pfet_01v8     5    10    2   1  VDD         XHOLD       VDD         VDD
+    MXP  pfet_01v8      6    0.15  1   1  XHOLD       PDN         VDD         VDD
+    MGC  nfet_01v8      1    0.5   1   1  G           ENB         VSS         VSS
+    MHC  pfet_01v8      0.42 0.5   1   1  SHUNT_BIAS  PDN         VDD         VDD
+    MOC  nfet_01v8      1    0.5   1   1  VC          ENB         VSS         VSS
+    MIBC nfet_01v8      1    0.5   1   1  IBST        ENB         VSS         VSS
+    MPULL1 nfet_01v8    0.42 15    1   1  EN          VDD         PULL        VSS
+    MPULL2 nfet_01v8    0.42 15    1   1  PULL        VDD         VSS         VSS
+    MSP1 pfet_01v8_lvt  1    0.5   1   1  SA          EN          VDD         VDD
+    MSP2 pfet_01v8_lvt  1    0.5   1   1  S           EN          SA          VDD
+    MSN2 nfet_01v8      1.5  0.5   1   1  S           EN          SB          VSS
+    MSN1 nfet_01v8      1.5  0.5   1   1  SB          EN          VSS         VSS
+    MSPF pfet_01v8      0.5  0.5   1   1  VSS         S           SA          VDD
+    MSNF nfet_01v8      0.5  0.5   1   1  VDD         S           SB          VSS
+    MIP1 pfet_01v8      1    0.15  1   1  EN1         S           VDD         VDD
+    MIN1 nfet_01v8      0.5  0.15  1   1  EN1         S           VSS         VSS
+    MIP2 pfet_01v8      2    0.15  1   1  ENB         EN1         VDD         VDD
+    MIN2 nfet_01v8      1    0.15  1   1  ENB         EN1         VSS         VSS
+    MIP3 pfet_01v8      2    0.15  1   1  PDN         ENB         VDD         VDD
+    MIN3 nfet_01v8      1    0.15  1   1  PDN         ENB         VSS         VSS
 }
 # resistors: name generator w l segments bottom top
 set resistors {
@@ -74,9 +103,10 @@ set capacitors {
 # floorplan, bottom row first; cc marks a common-centroid group with end dummies,
 # and a trailing k/n takes piece k of a group folded over n rows
 set rows {
-    {{MC} {MNRC MNYC MNPC} {MNR MNY MNP} {cc M1 MN4} {M1B}}
-    {{MHB MHQ MHP MHM MHS} {cc MS MZ} {MB0 MB1 MB2 MNC1 MNC2 MBC} {cc MN1 MN2} {MNC MNCC}}
-    {{cc MHX MHY} {MHT MHD} {res RC RCB RH RS} {cc MIP MIN} {cc MP1 MP2} {MPB MPT MPB2}}
+    {{MC} {MNRC MNYC MNPC} {MNR MNY MNP} {cc M1 MN4} {M1B} {MEN MIC} {MXN MGC}
+     {MSN1 MSN2 MSNF MIN1 MIN2 MIN3} {MSP1 MSP2 MSPF MIP1 MIP2 MIP3} {MXP MXU1 MXU2}}
+    {{MHB MHQ MHP MHM MHS} {cc MS MZ} {MXC MXB} {MB0 MB1 MB2 MNC1 MNC2 MBC} {cc MN1 MN2} {MNC MNCC} {MOC MIBC} {MPULL1 MPULL2}}
+    {{cc MHX MHY} {MHT MHD} {res RC RCB RH RS} {cc MIP MIN} {cc MP1 MP2} {MPB MPT MPB2} {MVP MVC} {MHC MXCAP}}
     {{cc MPF MPZ MPD 0/2} {MCB}}
     {{cc MPF MPZ MPD 1/2} {MR MK}}
     {{MPR MPS MPU} {MCU}}
@@ -95,7 +125,7 @@ set cap_order {CC CB CCB CK CS}
 # strap widths
 array set track_width {VSS 2.0 VDD 1.5 X 1.5 D 1.5 Z 1.0}
 array set riser_width {VSS 3.0 VDD 2.0 X 2.0 D 2.0 Z 1.0}
-set ports {VDD VSS IBIAS X Y Z IBUF}
+set ports {VDD VSS IBIAS EN X Y Z IBUF ENB PDN}
 
 # geometry helpers, in um on the 5 nm grid
 proc grid {v} { return [expr {round($v * 200) / 200.0}] }

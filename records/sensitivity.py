@@ -21,7 +21,7 @@ SHIFT = re.compile(r"^shift (\S+) (\S+)$")
 INSTANCE_PARAMETER = re.compile(r"(\w+)\s*=\s*(\{[^}]*\}|\S+)")
 GAUSSIAN = re.compile(r"AGAUSS\([^)]*\)", re.IGNORECASE)
 CELLS = ("sawlume.spice", "sawlume_core.spice", "ccii_fvf.spice", "ccii_zout.spice", "boost_amp.spice",
-         "bias_mirrors.spice", "buffer.spice")
+         "bias_mirrors.spice", "buffer.spice", "enable.spice")
 
 
 class SensitivityError(Exception):

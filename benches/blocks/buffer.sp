@@ -24,7 +24,8 @@ xpref pref pref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 mult=1 m=1
 xpout ib pref vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=8 nf=1 mult=1 m=1
 
 vmeas vdd vdd_dut 0
-xdut in fb out ib vdd_dut 0 buffer
+xen vdd_dut enb pdn vdd_dut 0 enable
+xdut in fb out ib enb pdn vdd_dut 0 buffer
 
 * adc sampling load
 cload out 0 2p

@@ -16,9 +16,10 @@ rbias bench ibias 10meg
 cbias bench ibias 1p
 
 * blocks as wired in sawlume_core
-xbias ibias gbias d4 z y ibst ibuf vdd vss bias_mirrors
+xen vdd enb pdn vdd 0 enable
+xbias ibias iref gbias d4 z y ibst ibuf enb pdn vdd vss bias_mirrors
 vibf gbias g 0
-xfvf x y g gs gm x d4 ibias vdd vss ccii_fvf
+xfvf x y g gs gm x d4 iref enb pdn vdd vss ccii_fvf
 
 * loop break at the ms gate, both injections off outside the loop-gain runs
 vinj gs gm dc 0 ac 0

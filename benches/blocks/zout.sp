@@ -27,7 +27,8 @@ cg g 0 20p
 
 * block under test, gain-boost loop broken at vc for double injection
 xzout g d zi vc 0 ccii_zout
-xboost x d vca ib vddb 0 boost_amp
+xen vddb enb pdn vddb 0 enable
+xboost x d vca ib enb vddb 0 boost_amp
 vinj vc vca dc 0 ac 0
 iinj 0 vca dc 0 ac 0
 iib vdd ib dc 10u pwl(0 0 10u 10u)
