@@ -26,3 +26,11 @@ isource VSS IBIAS dc {i_bias}
 rsource IBIAS VSS 10meg
 csource IBIAS VSS 1p
 .ends bench_ibias
+
+* ibias from a pmos mirror on a supply of its own, with real compliance
+* (the deck draws the reference current out of REF)
+.subckt bench_ibias_mirror IBIAS REF SUPPLY VSS
+xdiode REF REF SUPPLY SUPPLY sky130_fd_pr__pfet_01v8 l=2 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+xoutput IBIAS REF SUPPLY SUPPLY sky130_fd_pr__pfet_01v8 l=2 w=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029
+cpin IBIAS VSS 1p
+.ends bench_ibias_mirror

@@ -13,11 +13,12 @@ vzm zl z dc 0
 cadc out 0 2p
 
 * leaf cells wired here, so that device parameters keep their names once the core is drawn
-xfvf x y g gs gm x d4 ibias vdd 0 ccii_fvf
+xen vdd enb pdn vdd 0 enable
+xfvf x y g gs gm x d4 iref enb pdn vdd 0 ccii_fvf
 xzout gm d z vc 0 ccii_zout
-xboost x d vc ibst vdd 0 boost_amp
-xbias ibias g d4 z y ibst ibuf vdd 0 bias_mirrors
-xbuf z out out ibuf vdd 0 buffer
+xboost x d vc ibst enb vdd 0 boost_amp
+xbias ibias iref g d4 z y ibst ibuf enb pdn vdd 0 bias_mirrors
+xbuf z out out ibuf enb pdn vdd 0 buffer
 
 * fvf loop broken at the ms gate for its gain at 500 ua; both injections are off in dc
 vinj gs gm dc 0 ac 0
@@ -50,6 +51,9 @@ let mc_cascode = vector(6)
 let vc_ceiling = vector(6)
 let buffer_pair = vector(6)
 let buffer_tail = vector(6)
+let ibias_switch = vector(6)
+let ibias_pin = vector(6)
+let x_clamp_leak = vector(6)
 let fvf_loop = vector(2)
 let k = 0
 let j = 0
@@ -104,6 +108,13 @@ foreach ix 0 10e-6 500e-6
     let buffer_pair[k] = min(b1, b2)
     let buffer_tail[k] = v(xbuf.tail) - @m.xbuf.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 
+    * ibias series switch stays in triode
+    let ibias_switch[k] = @m.xbias.xmen.msky130_fd_pr__nfet_01v8_lvt[vdsat] - v(ibias) + v(iref)
+    let ibias_pin[k] = v(ibias)
+
+    * both x clamps off, their leak taken from the photocurrent
+    let x_clamp_leak[k] = @m.xfvf.xmxc.msky130_fd_pr__nfet_01v8[id] + @m.xfvf.xmxb.msky130_fd_pr__nfet_01v8[id]
+
     * fvf loop gain at 1 khz by double injection, at 500 ua only
     if k ge 4
       alter @vinj[acmag] = 1
@@ -150,7 +161,10 @@ let mc_cascode_mv = 1e3 * vecmin(mc_cascode)
 let vc_ceiling_mv = 1e3 * vecmin(vc_ceiling)
 let buffer_pair_mv = 1e3 * vecmin(buffer_pair)
 let buffer_tail_mv = 1e3 * vecmin(buffer_tail)
-let margins = vector(20)
+let ibias_switch_mv = 1e3 * vecmin(ibias_switch)
+let ibias_pin_v = vecmax(ibias_pin)
+let x_clamp_leak_na = 1e9 * vecmax(x_clamp_leak)
+let margins = vector(21)
 let margins[0] = g_floor_mv
 let margins[1] = m1_mv
 let margins[2] = mn4_mv
@@ -171,6 +185,7 @@ let margins[16] = vc_ceiling_mv
 let margins[17] = buffer_pair_mv
 let margins[18] = buffer_tail_mv
 let margins[19] = m1b_mv
+let margins[20] = ibias_switch_mv
 let least_mv = vecmin(margins)
 echo "g_floor_mv = $&g_floor_mv"
 echo "m1_mv = $&m1_mv"
@@ -195,6 +210,9 @@ echo "mc_cascode_mv = $&mc_cascode_mv"
 echo "vc_ceiling_mv = $&vc_ceiling_mv"
 echo "buffer_pair_mv = $&buffer_pair_mv"
 echo "buffer_tail_mv = $&buffer_tail_mv"
+echo "ibias_switch_mv = $&ibias_switch_mv"
+echo "ibias_pin_v = $&ibias_pin_v"
+echo "x_clamp_leak_na = $&x_clamp_leak_na"
 echo "least_mv = $&least_mv"
 .endc
 .end

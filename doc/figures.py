@@ -23,6 +23,8 @@ NETLISTS = {
     "startup": EXTRACTED, "mismatch": EXTRACTED, "pm_buf": EXTRACTED, "model": EXTRACTED,
     "rz": EXTRACTED, "edges": EXTRACTED, "pm_fvf": LEAF, "pm_boost": LEAF, "headroom": LEAF, "shunt_trip": LEAF,
     "pm_shunt": LEAF, "buffer_offset": "buffer schematic", "z_short": EXTRACTED,
+    "pd_fall": EXTRACTED, "pd_wake": EXTRACTED, "pd_bias": EXTRACTED, "pd_runt": EXTRACTED,
+    "en_threshold": "enable schematic",
 }
 
 # rows of the rz bench that read its other circuits

@@ -8,7 +8,8 @@ import tomllib
 from pathlib import Path
 
 CONFIG = Path("records/crossings.toml")
-BENCHES = ["xfer", "rz", "bw", "pm_fvf", "pm_boost", "pm_buf", "pm_shunt", "idd", "func", "edges", "startup", "headroom", "shunt_trip", "z_short"]
+BENCHES = ["xfer", "rz", "bw", "pm_fvf", "pm_boost", "pm_buf", "pm_shunt", "idd", "func", "edges", "startup", "headroom",
+           "shunt_trip", "z_short", "en_threshold", "pd_fall", "pd_wake", "pd_bias"]
 OUT = Path("build/crossings")
 
 
