@@ -63,15 +63,16 @@ xopen vdd_open 0 ibias_open en_open x_open y_open z_open out_open sawlume
 .control
 option reltol=1e-5 abstol=1e-13
 save cathode hold
-save en_fast x_fast vxm_fast#branch vzm_fast#branch vdd_fast#branch vbm_fast#branch @iph_fast[current] @r.xpd_fast.rshunt[i]
-save en_slow x_slow vxm_slow#branch vzm_slow#branch vdd_slow#branch vbm_slow#branch @iph_slow[current] @r.xpd_slow.rshunt[i]
+save drive_fast x_fast vxm_fast#branch vzm_fast#branch vdd_fast#branch vbm_fast#branch @iph_fast[current] @r.xpd_fast.rshunt[i]
+save drive_slow x_slow vxm_slow#branch vzm_slow#branch vdd_slow#branch vbm_slow#branch @iph_slow[current] @r.xpd_slow.rshunt[i]
 save x_open vxm_open#branch vzm_open#branch vdd_open#branch vbm_open#branch @iph_open[current] @r.xpd_open.rshunt[i]
 tran 5n 30u 0 10n
 set wr_singlescale
 set wr_vecnames
 let supply = v(cathode)
 foreach copy fast slow
-  let en = v(en_{$copy})
+  * en timed at its driver, because the pin carries the trigger's few mV of kickback through 1 kohm
+  let en = v(drive_{$copy})
   let iph = @iph_{$copy}[current]
   let shunt = @r.xpd_{$copy}.rshunt[i]
   let ix = i(vxm_{$copy})

@@ -53,16 +53,17 @@ xdark vdd_dark 0 ibias_dark en_dark x_dark y_dark z_dark out_dark sawlume
 
 .control
 option reltol=1e-5 abstol=1e-13
-save cathode
-save en_lit10 x_lit10 z_lit10 out_lit10 vxm_lit10#branch vzm_lit10#branch @iph_lit10[current]
-save en_lit500 x_lit500 z_lit500 out_lit500 vxm_lit500#branch vzm_lit500#branch @iph_lit500[current]
-save en_dark x_dark z_dark out_dark vxm_dark#branch vzm_dark#branch @iph_dark[current]
+save cathode drive
+save x_lit10 z_lit10 out_lit10 vxm_lit10#branch vzm_lit10#branch @iph_lit10[current]
+save x_lit500 z_lit500 out_lit500 vxm_lit500#branch vzm_lit500#branch @iph_lit500[current]
+save x_dark z_dark out_dark vxm_dark#branch vzm_dark#branch @iph_dark[current]
 tran 5n 40u 0 10n
 set wr_singlescale
 set wr_vecnames
 let supply = v(cathode)
 foreach copy lit10 lit500 dark
-  let en = v(en_{$copy})
+  * en timed at its driver, because the pin carries the trigger's few mV of kickback through 1 kohm
+  let en = v(drive)
   let iph = @iph_{$copy}[current]
   let ix = i(vxm_{$copy})
   let iz = i(vzm_{$copy})
