@@ -662,8 +662,72 @@ Buffer offset over mismatch
    ff (``pm_buf`` in ``signoff run signoff/sawlume.toml``, extracted core and
    buffer schematic).
 
+enable and the power-down clamps
+--------------------------------
+
+Figures in this section are from the schematic netlists.
+
+Pull-up with no model at ss
+   The first weak pull-up on XHOLD, a pfet_01v8 of W/L = 0.42/20, stopped
+   ngspice at ss with "Pclm is not positive", because the kit has no valid
+   bin of that length at the slow corner. An nfet_01v8 of the same size for
+   the EN pull-down failed the same way. XHOLD is now pulled up by two
+   pfet_01v8 of 0.42/15 in series (0.4 to 0.6 uA), and EN is pulled down by
+   one nfet_01v8 of 0.42/8 (7 uA at 1.8 V).
+
+X hold let go before the shunt was biased
+   The first hold took XHOLD down with 3.75 uA from the reference into 0.2 pF
+   of MIM, so the clamp let go about 50 ns after the bias came back. The
+   shunt's tail needs 0.3 us or more to come up, because its bias diode
+   charges 1.6 pF of tail gate from 4 uA, and during a 500 uA wake-up X rose
+   unchecked to 5.1 V at tt, 8.3 V at ss and 3.2 V at ff (a transient of the
+   500 uA wake-up, EN rising 9 us after it fell). XHOLD is now taken down by
+   1.25 uA against the 0.4 to 0.6 uA pull-up, into a 0.85 pF PMOS capacitor
+   whose capacitance is largest while XHOLD passes the clamp's threshold. The
+   clamp lets go over about 1 us, with the shunt biased, and the same case
+   read 0.63 to 0.70 V.
+
+EN thresholds
+   With pfet_01v8 input devices in the Schmitt trigger, EN had to fall to
+   0.41 V at ss, -40 C, 1.62 V before the macro powered down, below the
+   0.35 VDD (0.57 V) input-low level of 1.8 V CMOS, because the stack of two
+   PMOS conducts only below VDD less a thick-oxide threshold. The input PMOS
+   became pfet_01v8_lvt. The rising threshold then read 0.6501 VDD at ff,
+   -40 C, 1.62 V (``signoff sim signoff/sawlume.toml en_threshold --corner
+   ff``), and the NMOS input pair went from W = 1 to 1.5 um. The same bench
+   then read at most 0.618 VDD rising and at least 0.431 VDD falling at tt,
+   ss and ff, with 164 mV or more of hysteresis.
+
+XHOLD left half armed by an EN runt
+   With MXP at W = 1 um, an EN low pulse of about 5 ns clamped X and pulled
+   IREF down, which starved the shunt's tail, but charged XHOLD only to about
+   0.75 V. When EN returned, MXB was half on, MS was off and the weakened shunt
+   could not hold X, which peaked at 0.913 V at ss with IBIAS at 18 uA
+   (``pd_runt`` at ss, the same deck with MXP at W = 1 um). MXP at W = 6 um
+   brings XHOLD to VDD within the runt, and the same case reads 0.727 V.
+
+EN pull-down stronger than its name
+   One nfet_01v8 of 0.42/8 with its gate on VDD took 9.1 uA from the EN driver
+   at tt and 21.7 uA at ff, 1.98 V, -40 C, as much as the bias reference (the
+   review of the power-down cell, PW-3 in the design review). Two
+   devices of 0.42/15 in series take 3.76 uA at most (``en_threshold``,
+   ``en_pin_ua``).
+
+Core widened by the pull-down
+   Placed with the trigger in the first row, the two 15 um pull-down devices
+   widened the drawn core from 272.9 to 287.0 um (64,504 um2, read from the
+   GDS). They now sit at the end of the second row, where there was room, and
+   the core is 272.9 by 223.1 um.
+
 Benches
 -------
+
+EN edge read at the pin
+   At the crossing fs, 1.62 V, -40 C the power-down reader refused the run
+   with EN falling in 1 us, because the EN pin crossed half the supply three
+   times (``make crossings``). The trigger's input switches right there, and
+   its kickback through the bench's 1 kOhm source moved the pin by about 3 mV.
+   The power-down benches now time EN at the driver, ahead of the 1 kOhm.
 
 Late-bias peak read during the supply ramp
    The peak of V(X) in the run with IBIAS 5 us late was taken over the whole

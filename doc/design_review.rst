@@ -16,7 +16,10 @@ and edges, of the landed macro as a user sees it, and of the plan for the
 low-current range; each was shown by a run on the landed design. ER
 findings came from a review of the X shunt, the level shift and the VC
 ceiling, made with the specification, the plan and the changed design, and
-each was shown by a run on that design. Findings
+each was shown by a run on that design. PW findings came from a review of
+the power-down cell and its clamps, made with the specification, the plan
+and the changed design, and each was shown by an ngspice run on that design.
+Findings
 that later work fixes are listed as open, with the entry in
 ``signoff/pending`` that holds their part. The last column names the bench
 or run that shows the fix holds. Benches named here run in ``signoff run signoff/sawlume.toml`` at the
@@ -361,7 +364,7 @@ tt, ss and ff corners unless the row says otherwise.
        0.711 to 0.996 V and Iz settles to 1 % in 0.20 us at tt, ss and ff.
        At the crossing ff, 1.98 V, 85 C with passives high, where the load
        leaves Z 4.5 mV above 0.7 V at 500 uA, a 1.6 % overshoot takes Z to
-       0.69975 V; that case is open and listed.
+       0.69972 V in the latest run; that case is open and listed.
      - ``edges`` (project rows ``edge_rise``, ``edge_fall``, ``edge_z_low``,
        ``edge_z_high``, ``edge_settle``, ``edge_x_excursion``), ``make
        crossings``, ``signoff/pending`` (``edge_z_crossing``)
@@ -370,10 +373,15 @@ tt, ss and ff corners unless the row says otherwise.
        16.6 V in ngspice, and on silicon it would reach the photodiode's
        forward voltage above VDD.
      - serious
-     - Open. The X clamp of the power-down cell holds X while the bias is
-       absent. The X shunt is held off without IBIAS (its gate is pulled to
-       VSS by RH), so it does not mask the case.
-     - ``signoff/pending`` (``power_down``)
+     - A second X clamp (MXB) is driven by XHOLD, which a weak PMOS pulls
+       high whenever no reference current flows, with EN high too, and
+       which 1.25 uA from the reference takes down over about 1 us once the
+       bias flows. The X shunt then holds X while G charges. The shunt is
+       still held off without IBIAS (RH pulls its gate to VSS), so it does
+       not mask the case.
+     - ``pd_bias`` (``bias_absent_x``, ``bias_absent_settle``: IBIAS absent
+       for 20 us and back at 10 and 500 uA), ``startup``
+       (``startup_x_late``)
    * - ST-3
      - At sf, 1.98 V, 85 C with IBIAS at 18 uA the G floor was 3.5 mV at
        Y = 0.45 V, the top of the stated Y window, and crossed zero at
@@ -421,11 +429,15 @@ tt, ss and ff corners unless the row says otherwise.
        the loop benches run on the extraction.
      - ``signoff/pending`` (``macro_layout``)
    * - DL-5
-     - The stated core size differed from the GDS.
+     - The stated core size differed from the GDS (191.7 x 172.8 um stated,
+       207.5 x 169.6 um drawn), and MN1/MN2 were called common centroid
+       though they are placed side by side.
      - minor
-     - The documents quote the area and size that signoff reads from the
-       GDS in the run they name.
-     - ``signoff run signoff/core.toml`` (``sawlume_core.area_um2``)
+     - The documents quote the size and area that signoff reads from the
+       GDS in the run they name, and describe MN1/MN2 as drawn (AB between
+       dummies) until the macro is redrawn.
+     - ``signoff run signoff/core.toml`` (``sawlume_core.area_um2``,
+       ``width_um``, ``height_um``)
    * - DL-6
      - The core took 35,183 um2, half of it strap channels of a
        table-driven router. The X shunt, the VC ceiling, the wider cascodes
@@ -446,14 +458,50 @@ tt, ss and ff corners unless the row says otherwise.
      - minor
      - Open, for the redraw of the whole macro.
      - ``signoff/pending`` (``macro_layout``)
-   * - PD-1, PD-2, PD-3, PD-4, PD-5
-     - Power-down: an X clamp released on EN alone lets X run away, the
-       buffer's N2 floats against the OUT clamp, a dark wake-up cannot
-       settle to 1 % of Ix, an IBIAS clamp to VSS keeps the 20 uA flowing,
-       and the ports and EN threshold.
+   * - PD-1
+     - EN rising with 500 uA lit and the X clamp released on EN alone: X
+       reached 9.3, 11.0 and 8.3 V at tt, ss and ff.
      - serious
-     - Open, with the power-down cell.
-     - ``signoff/pending`` (``enable``, ``power_down``, ``x_clamp_fault``)
+     - The clamp on ENB (MXC) lets go with EN, but the hold clamp MXB stays
+       on until the reference current flows and then lets go over about
+       1 us, so the X shunt, already biased, takes X and holds it past its
+       dead band while G charges. The release is closed loop and needs no
+       timer.
+     - ``pd_wake`` (``wake_x``, ``wake_lit``), fault
+       ``x_clamp_removed``
+   * - PD-2
+     - EN low with 500 uA lit at ff, 85 C: the buffer's N2 floated, M5
+       fought the OUT clamp and the supply drew 1.2 to 2.6 mA.
+     - serious
+     - MPN2 holds N2 at VDD and MIBC holds IB at VSS in power-down. The
+       current is taken from a transient that starts in normal operation.
+     - ``pd_fall`` (``pd_current``), ``make crossings``
+   * - PD-3
+     - A dark wake-up cannot come within 1 % of Ix, which is only the
+       shunt's 0.13 uA.
+     - serious
+     - The dark wake-up is lit to 10 uA 2 us after EN rises and is judged
+       against its own settled level.
+     - ``pd_wake`` (``wake_dark``)
+   * - PD-4
+     - An IBIAS clamp to VSS keeps the chip's 20 uA reference flowing in
+       power-down, 20 times the 1 uA row, and an ideal bench source hides
+       it.
+     - serious
+     - MEN, an lvt series switch, opens the reference so that the pin rises
+       to its source's compliance, and MIC holds the sink gates at VSS. The
+       power-down benches feed IBIAS from a PMOS mirror with real compliance,
+       and the row counts the VDD pin and the IBIAS pin together.
+     - ``pd_fall`` (``pd_current``)
+   * - PD-5
+     - The core's ports lacked the clamp gate lines, and EN at mid-supply
+       could leave the X clamp half on.
+     - minor
+     - EN, ENB and PDN are ports of the core and the buffer takes ENB and
+       PDN. The EN input is a Schmitt trigger with a weak pull-down, so an
+       open pin reads as power-down.
+     - ``en_threshold`` (``en_rise_threshold``, ``en_fall_threshold``,
+       ``en_hysteresis``), ``pd_fall`` (``pd_en_open``)
    * - PR-1
      - A level shift between G and GS sits in the current-gain path, and a
        resistor carrying a current from its own sources adds that current's
@@ -472,14 +520,43 @@ tt, ss and ff corners unless the row says otherwise.
        margin is 55.2 degrees at worst over six shunt currents from 10 to
        500 uA (ER-1).
      - ``pm_shunt``, ``edges``
-   * - PR-3, PR-4, PR-5, PR-6, PR-8
-     - Power-down: the G and X clamps race on EN falling, nothing charges G
-       before the X clamp lets go, the power-down current row counts the
-       photocurrent, the IBIAS switch sits at mid-rail, and VC, D and D4 are
-       not held.
+   * - PR-3
+     - EN falling with 500 uA lit: a fast G clamp turns MS off while a slow
+       X clamp is still off, and X rises 0.45 V in 1.8 ns.
      - serious
-     - Open, with the power-down cell.
-     - ``signoff/pending`` (``enable``, ``power_down``)
+     - MXC is driven by ENB straight from the enable cell, one inverter
+       ahead of PDN, and the G clamp MGC is a weak 1/0.5 device. Once X is
+       clamped, M1 pulls G down with it.
+     - ``pd_fall`` (``pd_x_fall``, EN edges of 1 ns and 1 us, ss at -40 C)
+   * - PR-4
+     - EN rising with 500 uA lit: with X clamped, M1 pins G to X, so a timed
+       release lets go of X with G still 1.1 V short.
+     - serious
+     - The hand-over is closed loop: the hold clamp gives way to the X
+       shunt, which holds X just past its dead band while Ibf charges G,
+       and MS then takes the photocurrent over.
+     - ``pd_wake`` (``wake_x``, ``wake_lit``)
+   * - PR-5
+     - The power-down current row counted the 500 uA that the X clamp
+       returns to VSS, and the photodiode shunt's 0.16 to 0.20 uA.
+     - serious
+     - In the power-down benches the photodiode's cathode returns to a
+       source of its own, the row counts the VDD and IBIAS pins, and the
+       photocurrent and shunt current are printed apart.
+     - ``pd_fall`` (``pd_current``)
+   * - PR-6
+     - The IBIAS series switch sits near 0.8 V, where an nfet_01v8 switch
+       passes only half the current at ss, -40 C.
+     - minor
+     - MEN is nfet_01v8_lvt 10/0.5. The headroom bench holds it in triode
+       and prints the pin voltage (0.82 V at ss, -40 C, 22 uA).
+     - ``headroom`` and ``headroom_window`` (``ibias_switch_mv``)
+   * - PR-8
+     - VC, D and D4 are not held in power-down.
+     - minor
+     - MOC clamps VC to VSS. D and D4 are left unheld, and the wake-up rows
+       show that they recover.
+     - ``pd_wake`` (``wake_lit``, ``wake_dark``, ``wake_buffer``)
    * - PR-7
      - A 100-sample sigma moves by about 7 % whenever the device list
        changes, so a bandwidth trade judged on it is inside the noise.
@@ -575,3 +652,27 @@ tt, ss and ff corners unless the row says otherwise.
        crossings record. Every row holds there, and peak V(X) at sf, 1.62 V,
        -40 C is in ``x_excursion_window`` at that crossing.
      - ``make crossings`` (doc/crossings.rst)
+   * - PW-1
+     - An EN low pulse of 4.2 to 5.2 ns at ss with 500 uA lit clamped X and
+       starved the shunt's tail, but left XHOLD near 0.75 V, so MXB was half
+       on when EN returned and X peaked at 0.91 to 0.97 V.
+     - serious
+     - MXP went from W = 1 to 6 um, so XHOLD reaches VDD within the runt.
+     - ``pd_runt`` (``pd_runt_x`` over EN pulses of 1 to 20 ns with IBIAS at
+       18 and 22 uA, ``pd_runt_copy``)
+   * - PW-2
+     - A supply dip from 1.62 to 1.0 V for 200 ns with 500 uA lit let X rise
+       to 3.1 V at ss, because the hold's pull-up follows the supply down.
+       Dips to 1.1 and 1.2 V held X at 0.66 V or less.
+     - minor
+     - None in the circuit. The dip lies outside the 1.62 to 1.98 V supply
+       range, and the datasheet states that X stays held for dips to 1.1 V.
+       A supply monitor that holds EN low below that level is the chip's.
+     - ``pd_runt`` (``supply_dip_x``, ``supply_dip_copy``: a 2 us dip to
+       1.1 V)
+   * - PW-3
+     - The EN pull-down took 9.1 uA at tt and 21.7 uA at ff, 1.98 V, -40 C
+       from the EN driver.
+     - minor
+     - Two nfet_01v8 of 0.42/15 in series in place of one of 0.42/8.
+     - ``en_threshold`` (``en_pin_ua``, printed)

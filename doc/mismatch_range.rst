@@ -25,49 +25,49 @@ Commands::
      - Sigma, 85 C
    * - Iz/Ix - 1 at 10 uA
      - %
-     - -0.306
-     - 1.22
-     - -0.267
-     - 1.09
+     - 0.442
+     - 1.29
+     - 0.397
+     - 1.15
    * - Iz/Ix - 1 at 100 uA
      - %
-     - -0.0744
-     - 0.246
-     - -0.0657
-     - 0.218
+     - 0.0645
+     - 0.251
+     - 0.0562
+     - 0.222
    * - Iz/Ix - 1 at 500 uA
      - %
-     - -0.0463
-     - 0.163
-     - -0.054
-     - 0.286
+     - -0.0123
+     - 0.161
+     - -0.0469
+     - 0.273
    * - offset current of the two-point fit (10 and 500 uA)
      - nA
-     - -26.8
-     - 119
-     - -22.1
-     - 110
+     - 47
+     - 126
+     - 45.9
+     - 115
    * - gain error of the two-point fit
      - %
-     - -0.0409
-     - 0.155
-     - -0.0496
-     - 0.287
+     - -0.0217
+     - 0.152
+     - -0.0561
+     - 0.274
    * - error left at 100 uA after the two-point trim
      - %
-     - -0.00653
-     - 0.131
-     - 0.00653
-     - 0.248
+     - 0.0393
+     - 0.119
+     - 0.0671
+     - 0.226
    * - change of the offset current from 27 to 85 C
      - nA
-     - 4.77
-     - 18.9
+     - -1.08
+     - 18.7
      -
      -
    * - change of the gain error from 27 to 85 C
      - %
-     - -0.00861
-     - 0.146
+     - -0.0344
+     - 0.135
      -
      -

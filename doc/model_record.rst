@@ -49,66 +49,66 @@ from the same run.
      - 500
      - 0.0169
      - 10
-     - 0.044
+     - 0.0441
      - 500
    * - 0.75
-     - 0.0248
+     - 0.0249
      - 500
      - 0.0122
      - 500
-     - 0.0437
+     - 0.0438
      - 500
    * - 0.80
      - 0.0246
      - 500
      - 0.0119
      - 500
-     - 0.0433
+     - 0.0434
      - 500
    * - 0.85
-     - 0.0243
+     - 0.0244
      - 500
      - 0.0117
      - 500
-     - 0.043
+     - 0.0431
      - 500
    * - 0.90
-     - 0.0274
+     - 0.0273
      - 10
      - 0.0165
      - 10
-     - 0.0426
+     - 0.0427
      - 500
    * - 0.95
-     - 0.0354
+     - 0.0353
      - 10
-     - 0.0249
+     - 0.0248
      - 10
-     - 0.045
-     - 10
+     - 0.0424
+     - 500
    * - 1.00
-     - 0.0434
+     - 0.0433
      - 10
      - 0.0332
      - 10
-     - 0.0533
+     - 0.0482
      - 10
    * - every Z
-     - 0.0434
+     - 0.0433
      - 10 at 1.00 V
      - 0.0332
      - 10 at 1.00 V
-     - 0.0533
+     - 0.0482
      - 10 at 1.00 V
    * - model bench's 18 points
      - 0.0434
      -
      - 0.0326
      -
-     - 0.0532
+     - 0.0483
      -
 
-Z was within 9.6 uV of its wanted voltage at every point.
+Z was within 9.8 uV of its wanted voltage at every point.
 
 Step response
 -------------
@@ -132,39 +132,39 @@ these figures are the response of its two small-signal poles alone.
      - ff overshoot (%)
    * - 10 to 50
      - 128
-     - 0.002
+     - 0.003
      - 122
      - 0.000
      - 132
-     - 0.017
+     - 0.021
    * - 50 to 200
      - 114
-     - 0.109
+     - 0.117
      - 109
-     - 0.239
+     - 0.245
      - 119
-     - 0.046
+     - 0.054
    * - 200 to 500
      - 108
-     - 0.223
+     - 0.233
      - 105
-     - 0.486
+     - 0.491
      - 113
-     - 0.066
+     - 0.075
    * - 500 to 10
      - 225
      - 0.000
      - 227
      - 0.000
-     - 203
+     - 201
      - 0.001
    * - 10 to 500
      - 110
-     - 0.226
+     - 0.236
      - 106
-     - 0.491
+     - 0.496
      - 115
-     - 0.067
+     - 0.076
 
 Parameters
 ----------
@@ -183,27 +183,27 @@ The parameters as the model bench wrote them into each corner's model card.
    * - ``vos``
      - X - Y with no photocurrent
      - mV
-     - -3.56984
-     - -3.73563
-     - -3.73576
+     - -3.56988
+     - -3.73573
+     - -3.73583
    * - ``rx10``
      - X-port resistance at 10 uA
      - Ohm
-     - 31.5913
-     - 25.7149
-     - 43.7089
+     - 31.5921
+     - 25.7165
+     - 43.711
    * - ``rx500``
      - X-port resistance at 500 uA
      - Ohm
-     - 6.15539
-     - 4.89346
-     - 7.93282
+     - 6.1554
+     - 4.89348
+     - 7.93284
    * - ``iy``
      - current into Y
      - nA
-     - -16.6106
-     - 29.7525
-     - -57.0092
+     - -16.6071
+     - 29.7514
+     - -57.0036
    * - ``gain``
      - current gain dIz/dIx
      -
@@ -213,54 +213,54 @@ The parameters as the model bench wrote them into each corner's model card.
    * - ``ioff``
      - Iz extrapolated to Ix = 0
      - nA
-     - 4.52678
-     - 2.05539
-     - 7.38998
+     - 4.52215
+     - 2.05422
+     - 6.87477
    * - ``rz10``
      - Z-port resistance at 10 uA
      - MOhm
-     - 61.8984
-     - 59.3031
-     - 59.3658
+     - 61.8948
+     - 59.2934
+     - 59.3632
    * - ``rz500``
      - Z-port resistance at 500 uA
      - MOhm
-     - 40.0682
-     - 47.0472
-     - 28.9136
+     - 40.0667
+     - 47.0417
+     - 28.913
    * - ``fn10``
      - natural frequency of the pole pair at 10 uA
      - MHz
-     - 12.9609
-     - 16.3194
-     - 11.0582
+     - 12.8785
+     - 16.1874
+     - 10.9996
    * - ``q10``
      - quality factor of the pole pair at 10 uA
      -
-     - 0.462091
-     - 0.397566
-     - 0.520689
+     - 0.464314
+     - 0.400093
+     - 0.522698
    * - ``fn500``
      - natural frequency of the pole pair at 500 uA
      - MHz
-     - 32.6675
-     - 41.4017
-     - 27.174
+     - 32.4065
+     - 41.1207
+     - 26.9289
    * - ``q500``
      - quality factor of the pole pair at 500 uA
      -
-     - 0.639405
-     - 0.747783
-     - 0.57831
+     - 0.641815
+     - 0.748373
+     - 0.581605
    * - ``idd``
      - supply current, bias only
      - mA
-     - 0.318386
-     - 0.309844
-     - 0.320596
+     - 0.320652
+     - 0.311596
+     - 0.323762
    * - ``rbias``
      - IBIAS pin voltage over its current
      - kOhm
-     - 37.4969
-     - 39.4988
-     - 35.7706
+     - 37.9586
+     - 40.7006
+     - 36.136
