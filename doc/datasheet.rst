@@ -68,7 +68,10 @@ operating conditions given below. The Y pin current is from the offset bench
 of the sign-off run described under `Performance`_ (30 mismatch samples at
 tt, Ix = 100 uA, extracted core) and is taken positive into the pin. The OUT
 figure is the worst settled OUT - Z of the function bench in the same run
-(tt, ss and ff, extracted core and buffer schematic).
+(tt, ss and ff, extracted core and buffer schematic). The IBIAS pin voltage is
+the highest that the headroom bench read (leaf schematics, 18 and 22 uA), and
+the EN figures are from the ``en_threshold`` bench (enable schematic), both in
+the same run.
 
 .. list-table::
    :header-rows: 1
@@ -366,7 +369,8 @@ buffer schematic).
      - 0.823
      - 0.664
      - 0.651
-   * - X clamps' leak from X at 85 C, worst over Ix and Z (nA)
+   * - X clamps' leak from X at 85 C, worst over Ix and Z, ``headroom`` on
+       the leaf schematics (nA)
      - <= 1
      - 0.128
      - 0.0563
@@ -376,8 +380,8 @@ The photocurrent and the photodiode shunt's current (0.158 to 0.193 uA with X
 held) return to their own source and are not counted in the power-down
 current. In power-down with 500 uA lit, X sits at 0.0378 to 0.0454 V. The supply must
 stay at 1.1 V or above for X to stay held. A dip to 1.0 V for 200 ns let X
-rise to 3.1 V in ngspice at ss in the review of the power-down design (PW-2 in
-the design review), because the hold's weak pull-up follows the supply down.
+rise to 3.1 V in ngspice at ss on the schematic in the review of the
+power-down design (PW-2 in the design review), because the hold's weak pull-up follows the supply down.
 The run with IBIAS 5 us late in the start-up bench peaks at 0.447,
 0.447 and 0.448 V at tt, ss and ff.
 
@@ -446,7 +450,7 @@ The mean offset is systematic and comes from the different Vds of M1 and MN4.
 The random error at 10 uA is held to the project's rows random_error (at most
 2.6 %) and random_error_stretch (1.3 %). The stretch row is missed in this run
 at 1.32 %, where the run before the power-down cell read
-1.25 % on the same sizes. The new devices moved every sample's mismatch draw,
+1.25 % on the same sizes (extracted core). The new devices moved every sample's mismatch draw,
 and a 100-sample sigma has a standard error near 7 %. The sum of the devices'
 threshold sensitivities scaled by the kit's mismatch gives 1.18 % (record
 "Mismatch sensitivity", ``make sensitivity``).

@@ -672,8 +672,8 @@ Pull-up with no model at ss
    ngspice at ss with "Pclm is not positive", because the kit has no valid
    bin of that length at the slow corner. An nfet_01v8 of the same size for
    the EN pull-down failed the same way. XHOLD is now pulled up by two
-   pfet_01v8 of 0.42/15 in series (0.4 to 0.6 uA), and EN is pulled down by
-   one nfet_01v8 of 0.42/8 (7 uA at 1.8 V).
+   pfet_01v8 of 0.42/15 in series (0.4 to 0.6 uA), and EN was pulled down by
+   one nfet_01v8 of 0.42/8 until the change below.
 
 X hold let go before the shunt was biased
    The first hold took XHOLD down with 3.75 uA from the reference into 0.2 pF
@@ -725,9 +725,16 @@ Benches
 EN edge read at the pin
    At the crossing fs, 1.62 V, -40 C the power-down reader refused the run
    with EN falling in 1 us, because the EN pin crossed half the supply three
-   times (``make crossings``). The trigger's input switches right there, and
+   times (``make crossings``, extracted core). The trigger's input switches right there, and
    its kickback through the bench's 1 kOhm source moved the pin by about 3 mV.
    The power-down benches now time EN at the driver, ahead of the 1 kOhm.
+
+EN thresholds not printed
+   The first ``en_threshold`` deck took its crossing level as ``{vdd/2}``
+   inside the control section, where parameters are not expanded, so the
+   rows read "not measured" at every corner (``signoff sim
+   signoff/sawlume.toml en_threshold``, schematic). The deck now compares EN
+   with a source node at half the supply and reads the supply from v(vdd).
 
 Late-bias peak read during the supply ramp
    The peak of V(X) in the run with IBIAS 5 us late was taken over the whole

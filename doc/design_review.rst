@@ -16,9 +16,14 @@ and edges, of the landed macro as a user sees it, and of the plan for the
 low-current range; each was shown by a run on the landed design. ER
 findings came from a review of the X shunt, the level shift and the VC
 ceiling, made with the specification, the plan and the changed design, and
-each was shown by a run on that design. PW findings came from a review of
+each was shown by a run on that design. EW findings came from a review of the
+landed X shunt, level shift and VC ceiling, and DK findings from a review of
+the plan for the dark-current DAC and the drawn macro; each was shown by a
+run on the landed design or on decks of candidate devices. PW findings came
+from a review of
 the power-down cell and its clamps, made with the specification, the plan
-and the changed design, and each was shown by an ngspice run on that design.
+and the changed design, and each was shown by an ngspice run on its
+schematic netlists.
 Findings
 that later work fixes are listed as open, with the entry in
 ``signoff/pending`` that holds their part. The last column names the bench
@@ -549,7 +554,8 @@ tt, ss and ff corners unless the row says otherwise.
        passes only half the current at ss, -40 C.
      - minor
      - MEN is nfet_01v8_lvt 10/0.5. The headroom bench holds it in triode
-       and prints the pin voltage (0.82 V at ss, -40 C, 22 uA).
+       and prints the pin voltage (0.825 V at ss, -40 C, 22 uA, leaf
+       schematics, ``signoff run signoff/sawlume.toml``).
      - ``headroom`` and ``headroom_window`` (``ibias_switch_mv``)
    * - PR-8
      - VC, D and D4 are not held in power-down.
@@ -652,6 +658,83 @@ tt, ss and ff corners unless the row says otherwise.
        crossings record. Every row holds there, and peak V(X) at sf, 1.62 V,
        -40 C is in ``x_excursion_window`` at that crossing.
      - ``make crossings`` (doc/crossings.rst)
+   * - EW-1
+     - The drawn core took 55,608 um2 (now 60,881 um2 with the power-down
+       cell), about 4.2 times the 13,100 um2 of its transistors, because the
+       MIM sits in a line beside the PMOS rows and the nets run in
+       full-width channels.
+     - serious
+     - Open, for the redraw of the whole macro with the MIM over the arrays
+       and a floorplan by signal flow, at most 24,000 um2 read from the GDS.
+     - ``signoff/pending`` (``macro_layout``)
+   * - EW-2
+     - ``tests/test_sensitivity.py`` fell back to a machine path for the kit
+       when PDK_ROOT was unset.
+     - minor
+     - The test has no default and fails with a message naming PDK_ROOT.
+     - ``tests/test_sensitivity.py`` (run with PDK_ROOT unset, it fails)
+   * - EW-3
+     - edge_z_low at the crossing ff, 1.98 V, 85 C with passives high reads
+       0.69972 V against 0.7 V, and the pending entry records no attempt.
+     - minor
+     - Open, with no attempt recorded yet. The entry keeps its best figure.
+     - ``make crossings``, ``signoff/pending`` (``edge_z_crossing``)
+   * - DK-1
+     - Joining G to GS in the top, as the plan first said, puts the MS gate
+       44 mV above the MZ gate and the copy error at 152 % at 10 uA, and
+       pm_shunt needs XS apart too.
+     - serious
+     - Open, for the drawn macro: the core brings out GS beside GM, XS
+       beside X and VCG beside VC, and the top joins each pair. Today the
+       core joins GS to GM and XS to X inside ``sawlume_core.spice``.
+     - ``signoff/pending`` (``macro_layout``)
+   * - DK-2
+     - A DAC mirror gate on the IBIAS pin sits a series-switch drop above the
+       reference, 21.5 mV at ss, -40 C, so the full scale reads 25.7 % high.
+     - serious
+     - Open, for the DAC: IDAC, a reference current from bias_mirrors
+       behind the switch MEN, which stops in power-down.
+     - ``signoff/pending`` (``dark_dac``)
+   * - DK-3
+     - A D0 and D1 swap above the DAC cell passes rows that use codes 0, 31,
+       32 and 63 only.
+     - serious
+     - Open, for the DAC: the linearity row sweeps every code on the
+       macro's D pins.
+     - ``signoff/pending`` (``dark_dac``)
+   * - DK-4
+     - signoff's LEF check passes a pin deep inside the cell.
+     - serious
+     - Open, for the drawn macro: every port is a stub that touches the cell
+       edge, and a short project test reads the LEF.
+     - ``signoff/pending`` (``macro_layout``)
+   * - DK-5
+     - The DAC's noise budget counts shot noise only, while 1/f noise and the
+       reference sink give 2.60 nA rms against 2.2 nA.
+     - minor
+     - Open, for the DAC: the budget includes 1/f noise and the reference.
+     - ``signoff/pending`` (``dark_dac``)
+   * - DK-6
+     - The DAC gate line (about 11 pF on a 1 uA reference) takes 11.4 us at
+       ss, -40 C to settle at code 63 on top of the bias's own wake-up.
+     - minor
+     - Open, for the DAC: the wake-up rows run at code 63 as well.
+     - ``signoff/pending`` (``dark_dac``)
+   * - DK-7
+     - A D-pin pull-down held high in power-down adds 17 to 21 uA that a row
+       on VDD and IBIAS does not see.
+     - minor
+     - Open, for the DAC. The power-down rows built here count the VDD and
+       IBIAS pins. EN is low in power-down, so its pull-down draws nothing
+       there, and the D pins do not exist yet.
+     - ``signoff/pending`` (``dark_dac``)
+   * - DK-8
+     - The top's Z strap from zrange to the pin carries up to 500 uA with no
+       extracted resistance, 0.2 % of gain an ohm.
+     - minor
+     - Open, for the drawn macro: the buffer senses the Z pin by a wire of
+       its own.
+     - ``signoff/pending`` (``macro_layout``)
    * - PW-1
      - An EN low pulse of 4.2 to 5.2 ns at ss with 500 uA lit clamped X and
        starved the shunt's tail, but left XHOLD near 0.75 V, so MXB was half

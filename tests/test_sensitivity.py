@@ -112,7 +112,10 @@ def test_missing_model_fails():
 
 
 def test_kit_sigma_of_the_matched_devices():
-    kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"), sensitivity.KIT_MODELS)
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        pytest.fail("PDK_ROOT is not set; it must name the folder that holds sky130A")
+    kit = pathlib.Path(root, sensitivity.KIT_MODELS)
     fet, constants = (kit / "models_fet.spice").read_text(), (kit / "models_global.spice").read_text()
     constants = sensitivity.matching_constants(constants)
     # 3.356 mV um over 20 um times the kit's width and length factor for nfet_01v8; 5.856 mV um over 29.4 um

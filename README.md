@@ -59,8 +59,9 @@ XS, joined to X in `sawlume_core`, so that its loop can be broken on a bench.
 EN (1.8 V CMOS, active high) turns the macro on. The `enable` cell holds an open pin low through
 two long NMOS in series, which take at most 3.76 uA from the EN driver, and a Schmitt
 trigger with lvt PMOS inputs gives EN a rising threshold of at most 0.615 VDD, a falling one
-of at least 0.427 VDD and 163 mV or more of hysteresis. It drives ENB, and PDN one
-inverter later. With EN low, the lvt series switch MEN opens the IBIAS reference, so that the pin
+of at least 0.427 VDD and 163 mV or more of hysteresis (the `en_threshold` bench of the run under
+Results, on the enable cell's schematic, at both ends of supply and temperature). It drives ENB,
+and PDN one inverter later. With EN low, the lvt series switch MEN opens the IBIAS reference, so that the pin
 rises to its source's compliance and the source stops, and every bias line is held:
 
 | Node | Held by | Cell |
@@ -83,7 +84,8 @@ about 1 us, by which time the X shunt is biased. The shunt holds X just past its
 Ibf charges G, MS then takes the photocurrent over, and the shunt turns itself off. The hand-over
 is closed loop and needs no timer, and the same path holds X while IBIAS is absent or late. MXP
 pulls XHOLD to VDD within an EN runt of a few ns, so that MXB is never left half on when EN
-returns. Both X clamps are off in normal operation and draw at most 0.505 nA from X at 85 C.
+returns. Both X clamps are off in normal operation and draw at most 0.505 nA from X at 85 C
+(`headroom` in the same run, leaf schematics).
 
 The power-down figures come from transients that start in normal operation, with the photodiode
 cathode on a source of its own at the supply's voltage and IBIAS fed from a PMOS mirror with real
@@ -188,7 +190,7 @@ tt. The project's own rows, from the same run:
 | Transfer error that the model predicts, Ix 10 to 500 uA, Z 0.7 to 1.0 V (%) | <= 1.0 | model | 0.0483 |
 
 The random error's stretch row (1.3 %) is missed in this run at 1.32 %, where the design
-before the power-down cell read 1.25 % on the same sizes. The new devices moved every sample's
+before the power-down cell read 1.25 % on the same sizes (its clean-clone run, extracted core). The new devices moved every sample's
 mismatch draw, and a 100-sample sigma has a standard error near 7 %. The sum of the devices'
 threshold sensitivities gives 1.18 % (`make sensitivity`).
 
@@ -356,7 +358,8 @@ with ngspice, xschem, Magic, Netgen, KLayout, OpenVAF and the SKY130 kit under `
 whose last line is `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` the
 run ends with `SIGNOFF OPEN`. `signoff/pending` now lists the parts of the plan that are not
 built yet (the low-current range, the buffer's supply rejection, the drawn macro and the
-dark-current DAC), under keys of the project's own, and no row of a configuration. Both
+dark-current DAC), the edge case missed at one crossing and the missed stretch row of the random
+error, under keys of the project's own, and no row of a configuration. Both
 configurations ended with `SIGNOFF PASS` in the clean-clone run of `.ci/run` that the results
 above come from; `signoff run --release` was not run on this design.
 
